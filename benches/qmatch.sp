@@ -1,0 +1,20 @@
+qmatch: Q at q = 47 under mismatch
+* ----------------------------------------------------------------------------
+* qmatch.sp  AC of bp at f = 19, q = 47
+* ----------------------------------------------------------------------------
+.param fcode = 19
+.param qcode = 47
+vsig vsig vsrc_dc dc 0 ac 1
+.include fixture.sp
+.include ../cells/ddccta.spice
+.include ../cells/biquad.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 200 2k 50k
+wrdata qmatch.txt v(bp) v(vsig)
+.endc
+.end

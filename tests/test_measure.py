@@ -1,0 +1,446 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the bench measurements
+# ----------------------------------------------------------------------------
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# ---------------------------------------------------------------- helpers
+def biquad(frequency, f0, q, kind):
+    s = 2j * math.pi * np.asarray(frequency)
+    w0 = 2 * math.pi * f0
+    denominator = s**2 + s * w0 / q + w0**2
+    numerator = {"lp": w0**2, "bp": s * w0 / q, "hp": s**2}[kind]
+    return numerator / denominator
+
+
+def write_table(path, columns):
+    names, rows = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            rows += [values.real, values.imag]
+        else:
+            names.append(name)
+            rows.append(values)
+    body = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in np.array(rows).T)
+    path.write_text(" ".join(names) + "\n" + body + "\n")
+
+
+FREQUENCY = np.logspace(2, 6, 401)
+
+
+# ---------------------------------------------------------------- f0
+@pytest.mark.parametrize("f0", [4e3, 10e3, 16e3])
+@pytest.mark.parametrize("q", [0.708, 2.0])
+def test_lp_f0_known(f0, q):
+    assert measure.lp_f0(FREQUENCY, biquad(FREQUENCY, f0, q, "lp")) == pytest.approx(f0, rel=2e-3)
+
+
+def test_lp_f0_tells_a_factor_of_two():
+    found = measure.lp_f0(FREQUENCY, biquad(FREQUENCY, 5e3, 0.708, "lp"))
+    assert abs(found - 10e3) > 4e3
+
+
+def test_lp_f0_refuses_an_inverted_response():
+    with pytest.raises(MeasureError):
+        measure.lp_f0(FREQUENCY, -biquad(FREQUENCY, 10e3, 0.708, "lp"))
+
+
+def test_lp_f0_refuses_a_highpass():
+    with pytest.raises(MeasureError):
+        measure.lp_f0(FREQUENCY, biquad(FREQUENCY, 10e3, 0.708, "hp"))
+
+
+def test_lp_f0_out_of_range():
+    with pytest.raises(MeasureError):
+        measure.lp_f0(FREQUENCY, biquad(FREQUENCY, 3e6, 0.708, "lp"))
+
+
+# ---------------------------------------------------------------- Q
+@pytest.mark.parametrize("q", [0.708, 1.38, 2.0])
+def test_bp_q_known(q):
+    found, centre = measure.bp_q(FREQUENCY, biquad(FREQUENCY, 10e3, q, "bp"))
+    assert found == pytest.approx(q, rel=5e-3)
+    assert centre == pytest.approx(10e3, rel=2e-3)
+
+
+def test_bp_q_tells_a_factor_of_two():
+    found, _ = measure.bp_q(FREQUENCY, biquad(FREQUENCY, 10e3, 1.0, "bp"))
+    assert found == pytest.approx(1.0, rel=5e-3)
+    assert abs(found - 2.0) > 0.9
+
+
+def test_bp_q_peak_at_edge():
+    with pytest.raises(MeasureError):
+        measure.bp_q(FREQUENCY, biquad(FREQUENCY, 10e3, 2.0, "lp") * 0 + 1 / (1 + FREQUENCY / 1e3))
+
+
+def test_shift_is_a_magnitude_in_both_orders():
+    assert measure.shift_pct(10.0, 10.3) == pytest.approx(3.0)
+    assert measure.shift_pct(10.3, 10.0) == pytest.approx(100 * (1 - 10.0 / 10.3))
+    assert measure.shift_pct(10.0, 9.7) == pytest.approx(3.0)
+
+
+# ---------------------------------------------------------------- phase margin
+def two_pole(frequency, gain, pole1, pole2):
+    s = 2j * math.pi * np.asarray(frequency)
+    return gain / ((1 + s / (2 * math.pi * pole1)) * (1 + s / (2 * math.pi * pole2)))
+
+
+def exact_margin(gain, pole1, pole2):
+    from scipy.optimize import brentq
+    crossing = brentq(lambda f: abs(two_pole(f, gain, pole1, pole2)) - 1, pole1, 1e9)
+    return 180 - math.degrees(math.atan(crossing / pole1) + math.atan(crossing / pole2))
+
+
+@pytest.mark.parametrize("pole2", [30e3, 100e3, 1e6])
+def test_phase_margin_known(pole2):
+    frequency = np.logspace(0, 8, 801)
+    found = measure.phase_margin(frequency, two_pole(frequency, 1000, 100, pole2))
+    assert found == pytest.approx(exact_margin(1000, 100, pole2), abs=0.3)
+
+
+def test_phase_margin_refuses_positive_feedback():
+    frequency = np.logspace(0, 8, 801)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, -two_pole(frequency, 1000, 100, 100e3))
+
+
+def test_phase_margin_without_crossing():
+    frequency = np.logspace(0, 3, 301)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, two_pole(frequency, 1000, 100, 100e3))
+
+
+def test_phase_margin_takes_the_worst_crossing():
+    # a resonant peak makes three crossings; the last one has the least margin
+    frequency = np.logspace(0, 8, 4001)
+    s = 2j * math.pi * frequency
+    w = 2 * math.pi * 1e6
+    loop = two_pole(frequency, 3000, 100, 1e9) * w**2 / (s**2 + s * w / 8 + w**2)
+    found = measure.phase_margin(frequency, loop)
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    crossings = np.where(np.diff(np.sign(magnitude - 1)) != 0)[0]
+    assert len(crossings) == 3
+    margins = [180 + phase[i] for i in crossings]
+    assert margins[0] > 60 and min(margins) < 0
+    assert found == pytest.approx(min(margins), abs=1.0)
+    assert measure.phase_margin(frequency[:2850], loop[:2850]) == pytest.approx(margins[0], abs=1.0)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([1.0, -3.0, 2.0]) == -3.0
+    assert measure.worst([2.0, -3.0, 1.0][::-1]) == -3.0
+    assert measure.worst([50.0, 40.0], key=lambda m: -m) == 40.0
+    assert measure.worst([40.0, 50.0], key=lambda m: -m) == 40.0
+
+
+def test_worst_refuses_garbage():
+    with pytest.raises(MeasureError):
+        measure.worst([])
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, float("nan")])
+
+
+# ---------------------------------------------------------------- spectra
+def sine_record(amplitudes, periods=6, points=3001, frequency=1e3, jitter=True):
+    rng = np.random.default_rng(7)
+    time = np.linspace(0, periods / frequency, points)
+    if jitter:
+        time[1:-1] += (rng.random(points - 2) - 0.5) * 0.4 * (time[1] - time[0])
+    signal = sum(a * np.sin(2 * math.pi * frequency * (order + 1) * time + 0.3 * order)
+                 for order, a in enumerate(amplitudes))
+    return time, signal + 0.9
+
+
+def test_thd_known():
+    time, signal = sine_record([0.075, 0.075 * 0.015, 0.075 * 0.01])
+    figures = measure.spectrum_figures(time, signal, 1e3, periods=4)
+    assert figures["thd_pct"] == pytest.approx(math.hypot(1.5, 1.0), rel=1e-2)
+    assert figures["amplitude"] == pytest.approx(0.075, rel=1e-3)
+
+
+def test_thd_tells_a_factor_of_two():
+    time, signal = sine_record([0.075, 0.075 * 0.03])
+    assert measure.spectrum_figures(time, signal, 1e3, periods=4)["thd_pct"] == pytest.approx(3.0, rel=1e-2)
+
+
+def test_gain_known_and_sign_blind():
+    time, source = sine_record([0.075])
+    _, half = sine_record([0.0375])
+    figures = measure.spectrum_figures(time, half, 1e3, periods=4, reference=source)
+    assert figures["gain_db"] == pytest.approx(-6.0206, abs=0.01)
+    inverted = 2 * 0.9 - half
+    assert measure.spectrum_figures(time, inverted, 1e3, periods=4, reference=source)["gain_db"] == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_thd_short_record():
+    time, signal = sine_record([0.075], periods=2)
+    with pytest.raises(MeasureError):
+        measure.spectrum_figures(time, signal, 1e3, periods=4)
+
+
+def test_thd_flat_signal():
+    time = np.linspace(0, 6e-3, 1000)
+    with pytest.raises(MeasureError):
+        measure.spectrum_figures(time, np.full_like(time, 0.9), 1e3, periods=4)
+
+
+# ---------------------------------------------------------------- tables
+def test_real_ngspice_table():
+    # rlc.txt is written by tests/cases/rlc.sp: f0 10.066 kHz, Q 2.00
+    table = measure.read_table(CASES / "rlc.txt")
+    frequency = table["frequency"]
+    assert np.iscomplexobj(table["v(lp)"])
+    assert measure.lp_f0(frequency, table["v(lp)"] / table["v(vsig)"]) == pytest.approx(10065.8, rel=3e-3)
+    q, centre = measure.bp_q(frequency, table["v(bp)"] / table["v(vsig)"])
+    assert q == pytest.approx(2.0, rel=1e-2)
+    assert centre == pytest.approx(10065.8, rel=3e-3)
+
+
+def test_missing_table(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "frequency v(lp) v(lp)\n",
+    "frequency v(lp) v(lp)\n1e3 1.0\n",
+    "frequency v(lp) v(lp)\n1e3 1.0 nan\n",
+    "frequency v(lp) v(lp)\n1e3 1.0 x0.5\n",
+])
+def test_garbled_table(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_table(path)
+
+
+def test_missing_vector(tmp_path):
+    write_table(tmp_path / "resp.txt", {"frequency": FREQUENCY, "v(lp)": biquad(FREQUENCY, 1e4, 0.7, "lp")})
+    with pytest.raises(MeasureError):
+        measure.bench_resp(tmp_path)
+
+
+def test_falling_frequency():
+    with pytest.raises(MeasureError):
+        measure.lp_f0(FREQUENCY[::-1], biquad(FREQUENCY[::-1], 1e4, 0.7, "lp"))
+
+
+# ---------------------------------------------------------------- commands
+def run_command(bench, folder):
+    if not (folder / "run.log").exists():
+        (folder / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
+    environment = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), bench],
+                          env=environment, capture_output=True, text=True)
+
+
+def test_command_resp(tmp_path):
+    write_table(tmp_path / "resp.txt", {"frequency": FREQUENCY, "v(lp)": biquad(FREQUENCY, 1e4, 0.708, "lp"),
+                                        "v(bp)": biquad(FREQUENCY, 1e4, 0.708, "bp"),
+                                        "v(vsig)": np.ones_like(FREQUENCY) + 0j})
+    result = run_command("resp", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["f0_khz"]) == pytest.approx(10.0, rel=2e-3)
+    assert float(figures["q"]) == pytest.approx(0.708, rel=5e-3)
+
+
+def test_command_qstep_both_orders(tmp_path):
+    for first, second in ((10e3, 10.4e3), (10.4e3, 10e3)):
+        for code, f0 in (("q16", first), ("q47", second)):
+            q = 0.708 if code == "q16" else 2.0
+            write_table(tmp_path / f"qstep_{code}.txt",
+                        {"frequency": FREQUENCY, "v(lp)": biquad(FREQUENCY, f0, q, "lp"),
+                         "v(vsig)": np.ones_like(FREQUENCY) + 0j})
+        figures = measure.bench_qstep(tmp_path)
+        assert figures["f0_shift_pct"] == pytest.approx(100 * abs(second / first - 1), rel=1e-2)
+        assert figures["f0_shift_pct"] > 0
+
+
+def probe_runs(gain, driver_impedance, load_impedance):
+    """Node voltages and load current of both Tian runs around a loaded amplifier."""
+    # voltage run: load = driver + 1, the driver output is -gain * load plus its drop
+    load_voltage = 1 / (1 + gain + driver_impedance / load_impedance)
+    driver_voltage = load_voltage - 1
+    # current run: 1 A into the joined node
+    node = 1 / ((1 + gain) / driver_impedance + 1 / load_impedance)
+    return driver_voltage, load_voltage, node / load_impedance
+
+
+def test_tian_known():
+    frequency = np.logspace(0, 8, 801)
+    gain = two_pole(frequency, 1000, 100, 100e3)
+    driver, load = 5e3, 1 / (2j * math.pi * frequency * 1e-12) + 20e3
+    expected = gain * load / (load + driver)
+    found = measure.tian_return_ratio(*probe_runs(gain, driver, load))
+    assert np.allclose(found, expected, rtol=1e-9)
+    assert not np.allclose(found, gain, rtol=1e-3)
+
+
+def test_tian_refuses_a_dead_probe():
+    with pytest.raises(MeasureError):
+        measure.tian_return_ratio([1.0], [0.0], [0.5])
+
+
+def test_command_loop_picks_the_least_margin(tmp_path):
+    frequency = np.logspace(0, 8, 801)
+    for order in ((30e3, 1e6, 100e3), (1e6, 100e3, 30e3)):
+        for cell, pole2 in zip(("u1", "u2", "u3"), order):
+            driver, load, into_load = probe_runs(two_pole(frequency, 1000, 100, pole2), 1e-3, 1e9)
+            write_table(tmp_path / f"loop_{cell}_v.txt", {"frequency": frequency, "driver": driver, "load": load})
+            write_table(tmp_path / f"loop_{cell}_i.txt", {"frequency": frequency, "into_load": into_load})
+        assert measure.bench_loop(tmp_path)["pm_deg"] == pytest.approx(exact_margin(1000, 100, 30e3), abs=0.3)
+
+
+def test_command_fails_on_missing_folder():
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "resp"],
+                            env={"PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_command_fails_on_missing_table(tmp_path):
+    assert run_command("thd", tmp_path).returncode != 0
+
+
+def test_command_refuses_unknown_bench(tmp_path):
+    assert run_command("nokit", tmp_path).returncode == 2
+
+
+def write_well(folder, forward, error):
+    names = [f"{cell}{well}" for cell in ("u1", "u2", "u3") for well in "ab"]
+    columns = {"scale": np.array([1.0])}
+    columns.update({f"fwd_{name}": np.array([value]) for name, value in zip(names, forward)})
+    columns.update({f"err_{name}": np.array([value]) for name, value in zip(names, error)})
+    write_table(folder / "well.txt", columns)
+
+
+def test_well_takes_the_largest_forward_bias_not_the_largest_magnitude(tmp_path):
+    for forward in ([-0.6, 0.12, -0.1, 0.05, 0.0, -0.2], [-0.2, 0.0, 0.05, -0.1, 0.12, -0.6]):
+        write_well(tmp_path, forward, [0.0] * 6)
+        figures = measure.bench_well(tmp_path)
+        assert figures["vsw_fwd_v"] == pytest.approx(0.12)
+
+
+def test_well_x_offset_is_three_times_the_well_difference(tmp_path):
+    for error in ([0.001, -0.004, 0.0, 0.0, 0.002, 0.002], [0.002, 0.002, 0.0, 0.0, 0.001, -0.004]):
+        write_well(tmp_path, [0.0] * 6, error)
+        figures = measure.bench_well(tmp_path)
+        assert figures["x_offset_mv"] == pytest.approx(15.0)
+        assert figures["well_dc_err_mv"] == pytest.approx(4.0)
+
+
+def test_well_refuses_a_swept_table(tmp_path):
+    names = [f"{kind}_{cell}{well}" for kind in ("fwd", "err") for cell in ("u1", "u2", "u3") for well in "ab"]
+    write_table(tmp_path / "well.txt", {"scale": np.array([1.0, 2.0]), **{name: np.zeros(2) for name in names}})
+    with pytest.raises(MeasureError):
+        measure.bench_well(tmp_path)
+
+
+# ---------------------------------------------------------------- shot noise
+Q = 1.602176634e-19
+K = 1.380649e-23
+
+
+def test_shot_noise_known():
+    frequency = np.linspace(10, 20e3, 2001)
+    found = measure.shot_noise_rms(frequency, np.full(frequency.size, 1e9 + 0j), 2 * Q * 1e-12)
+    assert found == pytest.approx(math.sqrt(2 * Q * 1e-12 * 1e18 * (20e3 - 10)), rel=1e-6)
+    doubled = measure.shot_noise_rms(frequency, np.full(frequency.size, 1e9 + 0j), 4 * Q * 1e-12)
+    assert doubled / found == pytest.approx(math.sqrt(2), rel=1e-6)
+
+
+def test_junction_shot_forward_and_reverse():
+    # far forward or reverse, coth -> 1 and the density is 2 q |I|, whatever the sign
+    assert measure.junction_shot_current([1e-12], [0.6], 27) == pytest.approx(2 * Q * 1e-12, rel=1e-6)
+    assert measure.junction_shot_current([-1e-12], [-0.6], 27) == pytest.approx(2 * Q * 1e-12, rel=1e-6)
+    # near zero bias it tends to 4 k T g, with g = I / (n U_T) the small-signal conductance there
+    temperature = 85.0
+    thermal = 1.3632 * K * (temperature + 273.15) / Q
+    voltage = 1e-4
+    current = 1e-15 * voltage / thermal
+    assert measure.junction_shot_current([current], [voltage], temperature) == pytest.approx(
+        4 * Q * current * thermal / voltage, rel=1e-3)
+
+
+def test_junction_shot_sums_junctions_in_both_orders():
+    first = measure.junction_shot_current([1e-12, 3e-12], [0.3, -0.05], 27)
+    second = measure.junction_shot_current([3e-12, 1e-12], [-0.05, 0.3], 27)
+    assert first == pytest.approx(second)
+    assert first > 2 * Q * 4e-12
+
+
+def test_junction_shot_refuses_garbage():
+    with pytest.raises(MeasureError):
+        measure.junction_shot_current([1e-12], [0.0], 27)
+    with pytest.raises(MeasureError):
+        measure.junction_shot_current([1e-12, 1e-12], [0.3], 27)
+    with pytest.raises(MeasureError):
+        measure.shot_noise_rms(np.linspace(10, 20e3, 100), np.ones(100), -1e-30)
+
+
+def write_noise_case(folder, junction_u1b):
+    frequency = np.linspace(10, 20e3, 401)
+    write_table(folder / "noise_total.txt", {"scale": np.array([0.0]), "vn_circuit": np.array([200e-6])})
+    for name in (f"u{cell}{well}" for cell in "123" for well in "ab"):
+        current = junction_u1b if name == "u1b" else 0.0
+        (folder / f"noise_junctions_{name}.txt").write_text(f"current voltage\n{current:.6e} 0.6\n0.0 0.7\n")
+        write_table(folder / f"noise_well_{name}.txt", {"frequency": frequency, "transimpedance": np.full(frequency.size, 1e9 + 0j)})
+
+
+def test_noise_adds_in_quadrature(tmp_path):
+    write_noise_case(tmp_path, 1e-12)
+    figures = measure.bench_noise(tmp_path, temperature_c=27.0)
+    shot = math.sqrt(2 * Q * 1e-12 / math.tanh(0.6 / (2 * 1.3632 * K * 300.15 / Q)) * 1e18 * (20e3 - 10))
+    assert figures["vn_shot_uvrms"] == pytest.approx(1e6 * shot, rel=1e-6)
+    assert figures["vn_uvrms"] == pytest.approx(1e6 * math.hypot(200e-6, shot), rel=1e-6)
+    assert figures["vn_uvrms"] > figures["vn_circuit_uvrms"]
+
+
+def test_noise_fails_without_a_well_table(tmp_path):
+    write_noise_case(tmp_path, 1e-12)
+    (tmp_path / "noise_well_u2a.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.bench_noise(tmp_path, temperature_c=27.0)
+
+
+def test_noise_needs_the_temperature(tmp_path, monkeypatch):
+    write_noise_case(tmp_path, 1e-12)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(MeasureError):
+        measure.bench_noise(tmp_path)
+
+
+def test_command_refuses_a_transient_operating_point(tmp_path):
+    write_table(tmp_path / "resp.txt", {"frequency": FREQUENCY, "v(lp)": biquad(FREQUENCY, 1e4, 0.708, "lp"),
+                                        "v(bp)": biquad(FREQUENCY, 1e4, 0.708, "bp"),
+                                        "v(vsig)": np.ones_like(FREQUENCY) + 0j})
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Transient op started\n")
+    assert run_command("resp", tmp_path).returncode == 1
+
+
+def test_bpthd_takes_the_worse_code_in_both_orders(tmp_path):
+    for distortion in ((0.01, 0.03), (0.03, 0.01)):
+        for code, share in zip(("q16", "q47"), distortion):
+            time = np.linspace(0, 1.2e-3, 12001)
+            bp = 0.9 + 0.1 * np.sin(2 * math.pi * 1e4 * time) + 0.1 * share * np.sin(2 * math.pi * 3e4 * time)
+            write_table(tmp_path / f"bpthd_{code}.txt", {"time": time, "v(bp)": bp, "v(vcm)": np.full(time.size, 0.9),
+                                                        "v(vsig)": np.zeros(time.size), "v(vsrc_dc)": np.zeros(time.size)})
+        assert measure.bench_bpthd(tmp_path)["bp_thd_pct"] == pytest.approx(3.0, rel=1e-2)

@@ -1,0 +1,23 @@
+# DDCC x offset under mismatch: open
+
+## 1. Cause
+
+The DC level of x is set only through the pseudo-resistors. The wells sit below the mean of their inputs (27 mV at typical, pulled by gmin 1e-15 S on every junction, and 36 mV at fast_hot, pulled by the n-well diode leakage of 1.6 pA). At that bias each pseudo-resistor conducts more in its diode direction, so its conductance depends steeply on its own offset. A pair or sink offset moves x, the x branch then weighs less than a third in well B, and x has to move further. Table 1 gives x minus vcm over ten fixed-seed mismatch samples with every input at vcm.
+
+| Corner | Pseudo-resistors | x offset, range | x offset, sigma |
+|---|---|---|---|
+| typical | cell (W/L = 0.42/1) | -178 mV to 47 mV | 71 mV |
+| fast_hot | cell (W/L = 0.42/1) | -216 mV to 47 mV | 85 mV |
+| typical | linear 1e11 Ohm in their place | -36 mV to 38 mV | 22 mV |
+| typical | W/L = 0.42/4 | -243 mV to 42 mV | 99 mV |
+| typical | W/L = 2/4 | -320 mV to 164 mV | 183 mV |
+
+The linear case is the transistor offset alone (pair and sinks). Wider or longer pseudo-resistors make the spread worse, because their channel conducts more against the junction.
+
+## 2. Fix
+
+None yet. The 30 mV budget between the wells is missed at both corners. A fix has to make the DC path of the wells more linear near their operating offset, or reduce the pull (well leakage at 85 C and the simulator's gmin at 27 C).
+
+## 3. Run
+
+An operating-point deck with one cell, all inputs at vcm and ten fixed-seed mismatch samples, through signoff sim at typical and fast_hot, with the pseudo-resistor variants of table 1.
