@@ -4,7 +4,9 @@ loop: return ratio of each DDCC loop in place
 * ----------------------------------------------------------------------------
 * The DDCCTA is given here with a probe between the output stage (x) and the
 * sense end of its well-B branch (xs), so each loop is opened with its real
-* loads while the biquad wiring is the product's own.
+* loads while the biquad wiring is the product's own. The probe points from x
+* to xs because the other way round the operating point fails to converge in
+* about half of the solves.
 .param fcode = 19
 .param qcode = 16
 vsig vsig vsrc_dc dc 0 ac 0
@@ -17,29 +19,27 @@ chold xdut.a vcm 1
 
 .subckt ddccta yp1 yp2 yn1 yn2 x tp tn op on ib iset vbg vcm vdd vss
 xddcc  yp1 yp2 yn1 yn2 x xs ib vbg vcm vdd vss ddcc
-vprobe xs x dc 0 ac 0
+vprobe x xs dc 0 ac 0
 iprobe 0   x dc 0 ac 0
 xta    tp tn op on iset vdd vss ta
 .ends ddccta
-
-.nodeset v(xdut.xu1.xs)={vdd/2} v(xdut.xu2.xs)={vdd/2} v(xdut.xu3.xs)={vdd/2}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-* the probe holds xs 1 V above x in the voltage run
+* the probe holds x 1 V above xs in the voltage run
 foreach cell u1 u2 u3
   alter @v.xdut.x{$cell}.vprobe[acmag] = 1
   ac dec 40 10 100meg
   let load = v(xdut.x{$cell}.xs)
-  let driver = load - 1
+  let driver = load + 1
   wrdata loop_{$cell}_v.txt driver load
   alter @v.xdut.x{$cell}.vprobe[acmag] = 0
   alter @i.xdut.x{$cell}.iprobe[acmag] = 1
   ac dec 40 10 100meg
-  let into_load = -i(v.xdut.x{$cell}.vprobe)
+  let into_load = i(v.xdut.x{$cell}.vprobe)
   wrdata loop_{$cell}_i.txt into_load
   alter @i.xdut.x{$cell}.iprobe[acmag] = 0
 end

@@ -124,6 +124,9 @@ def phase_margin(frequency, loop_gain):
     """Phase margin in deg of a return ratio that is positive at low frequency.
 
     Every unity-gain crossing is judged and the smallest margin is returned.
+    The lag at a crossing is read modulo 360 deg, so a lag beyond 360 deg
+    (a conditionally stable loop) is not told apart; a kick transient of the
+    closed loop covers that case.
     """
     frequency = _frequency_axis(frequency)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -137,7 +140,10 @@ def phase_margin(frequency, loop_gain):
     for index in range(len(frequency) - 1):
         if magnitude_db[index] >= 0 > magnitude_db[index + 1] or magnitude_db[index] < 0 <= magnitude_db[index + 1]:
             share = magnitude_db[index] / (magnitude_db[index] - magnitude_db[index + 1])
-            margins.append(180.0 + phase[index] + share * (phase[index + 1] - phase[index]))
+            crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
+            # The lag is taken in (0, 360] deg, because a return ratio whose open
+            # loop is not minimum-phase can lead by more than 180 deg on the way.
+            margins.append(180.0 - (-crossing_phase) % 360.0)
     if not margins:
         raise MeasureError("the return ratio never crosses unity in the swept range")
     return min(margins)
@@ -321,10 +327,12 @@ def junction_shot_current(current, voltage, temperature_c):
     if not math.isfinite(temperature_c) or temperature_c < -273.15:
         raise MeasureError("the temperature is not physical")
     scale = 2 * JUNCTION_EMISSION * BOLTZMANN * (temperature_c + 273.15) / ELECTRON_CHARGE
-    ratio = np.where(voltage > 1e-9 * scale, 1 / np.tanh(np.maximum(voltage, 1e-9 * scale) / scale), 0.0)
-    if np.any((voltage <= 1e-9 * scale) & (current > 0)):
+    if np.any((voltage == 0) & (current > 0)):
         raise MeasureError("a junction carries current at zero bias")
-    return float(np.sum(2 * ELECTRON_CHARGE * current * ratio))
+    bias = np.where(voltage > 0, voltage / scale, 1.0)
+    # coth(x) from its series where x is too small for tanh to resolve
+    ratio = np.where(bias > 1e-4, 1 / np.tanh(bias), 1 / bias + bias / 3)
+    return float(np.sum(np.where(voltage > 0, 2 * ELECTRON_CHARGE * current * ratio, 0.0)))
 
 
 def shot_noise_rms(frequency, transimpedance, density):

@@ -48,15 +48,21 @@ foreach cell u1 u2 u3
     echo "$&ibs $&vbs" >> noise_junctions_{$cell}b.txt
     echo "$&ibd $&vbd" >> noise_junctions_{$cell}b.txt
   end
-  foreach well a b
-    foreach device xr{$well}1p xr{$well}1q xr{$well}2p xr{$well}2q xr{$well}3p xr{$well}3q
-      let ibs = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[ibs]
-      let ibd = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[ibd]
-      let vbs = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[vbs]
-      let vbd = vbs - @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[vds]
-      echo "$&ibs $&vbs" >> noise_junctions_{$cell}{$well}.txt
-      echo "$&ibd $&vbd" >> noise_junctions_{$cell}{$well}.txt
-    end
+  foreach device xra1p xra1q xra2p xra2q xra3p xra3q
+    let ibs = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[ibs]
+    let ibd = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[ibd]
+    let vbs = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[vbs]
+    let vbd = vbs - @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[vds]
+    echo "$&ibs $&vbs" >> noise_junctions_{$cell}a.txt
+    echo "$&ibd $&vbd" >> noise_junctions_{$cell}a.txt
+  end
+  foreach device xrb1p xrb1q xrb2p xrb2q xrb3p xrb3q
+    let ibs = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[ibs]
+    let ibd = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[ibd]
+    let vbs = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[vbs]
+    let vbd = vbs - @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[vds]
+    echo "$&ibs $&vbs" >> noise_junctions_{$cell}b.txt
+    echo "$&ibd $&vbd" >> noise_junctions_{$cell}b.txt
   end
 end
 

@@ -8,15 +8,15 @@ ta block bench
 .param vpeak = 0.1
 
 * ---------------------------------------------------------------- circuit
-vdd   vdd  0    {vdd}
-vcm   cm   0    {vdd/2}
-vshift cmi cm   0
-vd    tp   cmi  dc 0 ac 1 sin(0 {vpeak} 1k)
-vtn   tn   cmi  0
-vop   op   cm   dc 0 ac 0
-von   on   cm   dc 0 ac 0
-iset  iset 0    {iset}
-xdut  tp tn op on iset vdd 0 ta
+vdd    vdd  0    {vdd}
+vcm    cm   0    {vdd/2}
+vshift cmi  cm   0
+vd     tp   cmi  dc 0 ac 1 sin(0 {vpeak} 1k)
+vtn    tn   cmi  0
+vop    op   cm   dc 0 ac 0
+von    on   cm   dc 0 ac 0
+iset   iset 0    {iset}
+xdut   tp tn op on iset vdd 0 ta
 
 .control
 set num_threads=1
@@ -66,12 +66,15 @@ tran 2u 400u
 meas tran idd_avg avg i(vdd) from=200u to=400u
 meas tran ioff_op avg i(vop) from=200u to=400u
 meas tran ioff_on avg i(von) from=200u to=400u
+meas tran viset avg v(iset) from=200u to=400u
 let idd_ua     = -idd_avg*1e6
 let ioff_op_na = ioff_op*1e9
 let ioff_on_na = ioff_on*1e9
 echo "idd_ua = $&idd_ua"
 echo "ioff_op_na = $&ioff_op_na"
 echo "ioff_on_na = $&ioff_on_na"
+let v_iset = viset
+echo "v_iset = $&v_iset"
 set quiet_op = "$&ioff_op"
 set quiet_on = "$&ioff_on"
 

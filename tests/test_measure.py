@@ -387,6 +387,13 @@ def test_junction_shot_sums_junctions_in_both_orders():
     assert first > 2 * Q * 4e-12
 
 
+def test_junction_shot_tied_junction():
+    # a device terminal on its own well: femtovolts and almost no current
+    density = measure.junction_shot_current([5.5e-28], [3.1e-14], 27)
+    thermal = 1.3632 * K * 300.15 / Q
+    assert density == pytest.approx(4 * Q * 5.5e-28 * thermal / 3.1e-14, rel=1e-6)
+
+
 def test_junction_shot_refuses_garbage():
     with pytest.raises(MeasureError):
         measure.junction_shot_current([1e-12], [0.0], 27)
@@ -444,3 +451,15 @@ def test_bpthd_takes_the_worse_code_in_both_orders(tmp_path):
             write_table(tmp_path / f"bpthd_{code}.txt", {"time": time, "v(bp)": bp, "v(vcm)": np.full(time.size, 0.9),
                                                         "v(vsig)": np.zeros(time.size), "v(vsrc_dc)": np.zeros(time.size)})
         assert measure.bench_bpthd(tmp_path)["bp_thd_pct"] == pytest.approx(3.0, rel=1e-2)
+
+
+def test_phase_margin_reads_a_leading_return_ratio_modulo_360():
+    # the same crossing, reached once straight and once after a full turn of lead
+    frequency = np.logspace(0, 8, 801)
+    loop = two_pole(frequency, 1000, 100, 300e3)
+    lagging = measure.phase_margin(frequency, loop)
+    turn = 2 * np.pi * np.clip(np.log10(frequency / 1e4) / np.log10(5), 0, 1)
+    leading = loop * np.exp(1j * turn)
+    assert np.degrees(np.unwrap(np.angle(leading)))[-1] > np.degrees(np.unwrap(np.angle(loop)))[-1] + 300
+    assert measure.phase_margin(frequency, leading) == pytest.approx(lagging, abs=0.5)
+    assert lagging == pytest.approx(exact_margin(1000, 100, 300e3), abs=0.3)
