@@ -103,7 +103,7 @@ xcnext vcm x   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * ---------------------------------------------------------------- loop break
 vsig_yn2 ynl2 0   dc {vdd/2} ac 1
-xloop vcm vcm ynl1 ynl2 xl ibl vbg vcm vddl 0 ddcc
+xloop vcm vcm ynl1 ynl2 xl xl ibl vbg vcm vddl 0 ddcc
 xcloadl xl  0  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcnextl vcm xl sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 ebuffer xbuf  0  xl 0 1

@@ -28,7 +28,9 @@ xta    tp tn op on iset vdd vss ta
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+echo "warm-up operating point"
 op
+echo "measured operating point"
 * the probe holds x 1 V above xs in the voltage run
 foreach cell u1 u2 u3
   alter @v.xdut.x{$cell}.vprobe[acmag] = 1

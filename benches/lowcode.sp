@@ -13,6 +13,9 @@ vsig vsig vsrc_dc dc 0
 
 .control
 set num_threads=1
+echo "warm-up operating point"
+op
+echo "measured operating point"
 op
 let offsets = vector(5)
 let offsets[0] = abs(v(xdut.a) - v(vcm))

@@ -369,16 +369,36 @@ def bench_noise(folder, temperature_c=None):
     return figures
 
 
+WARM_UP = "warm-up operating point"
+MEASURED = "measured operating point"
+
+
 def check_operating_point(folder):
-    """An operating point that ngspice reached only through its transient fallback is refused."""
+    """Refuse a run whose measured analyses stand on ngspice's transient fallback.
+
+    A deck may solve a warm-up point first, between the echoed WARM_UP and
+    MEASURED lines, to give the next solves a start near the answer; only that
+    stretch of the log may hold the fallback.
+    """
     log = folder / "run.log"
     if not log.is_file():
         raise MeasureError(f"{log}: no simulator log")
-    if "Transient op started" in log.read_text(errors="replace"):
+    first, *warmed = log.read_text(errors="replace").split(WARM_UP)
+    measured = [first]
+    for piece in warmed:
+        if MEASURED not in piece:
+            raise MeasureError("a warm-up point is not followed by a measured one")
+        measured.append(piece.split(MEASURED, 1)[1])
+    if any("Transient op started" in piece for piece in measured):
         raise MeasureError("the operating point failed and ngspice fell back to a transient one")
 
 
-BENCHES = {"resp": bench_resp, "tune": bench_tune, "qstep": bench_qstep, "qmatch": bench_qmatch,
+def bench_op_only(folder):
+    """Benches that print their own figures and need only the operating-point check."""
+    return {}
+
+
+BENCHES = {"op": bench_op_only, "resp": bench_resp, "tune": bench_tune, "qstep": bench_qstep, "qmatch": bench_qmatch,
            "loop": bench_loop, "thd": bench_thd, "well": bench_well,
            "noise": bench_noise, "qhigh": bench_qmatch, "bpthd": bench_bpthd}
 

@@ -25,6 +25,9 @@ iu3b 0 xdut.xu3.xddcc.wellb dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+echo "warm-up operating point"
+op
+echo "measured operating point"
 op
 
 * ------------------------------------------------------------ junction currents

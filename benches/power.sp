@@ -12,6 +12,9 @@ vsig vsig vsrc_dc dc 0
 .control
 set num_threads=1
 save i(vsupply) v(vdd_source)
+echo "warm-up operating point"
+op
+echo "measured operating point"
 tran 10u 2m 0 10u
 meas tran supply_current avg i(vsupply) from=1m to=2m
 let p_uw = -1e6 * v(vdd_source)[0] * supply_current

@@ -14,7 +14,9 @@ vsig vsig vsrc_dc dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+echo "warm-up operating point"
 op
+echo "measured operating point"
 ac dec 200 5k 200k
 wrdata qmatch.txt v(bp) v(vsig)
 .endc

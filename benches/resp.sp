@@ -13,7 +13,9 @@ vsig vsig vsrc_dc dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+echo "warm-up operating point"
 op
+echo "measured operating point"
 ac dec 60 100 1meg
 wrdata resp.txt v(lp) v(bp) v(hp) v(notch) v(vsig)
 .endc

@@ -13,6 +13,9 @@ vsig vsig vsrc_dc dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+echo "warm-up operating point"
+op
+echo "measured operating point"
 op
 
 * source above well is forward bias

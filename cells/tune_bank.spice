@@ -65,10 +65,12 @@ XM2 d g s   vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   ad=2.32  as=2.32  pd=16.
 + iset1 iset2 iset3 ibias vdd vss
 
 * reference diode
-* I_LSB is iref over the unit count here (20 units, 5 nA). Add or remove
-* units on these two lines to move I_LSB and so centre f0.
+* I_LSB is iref over the unit count here (19 units, 5.26 nA). Add or remove
+* units on these lines to move I_LSB and so centre f0. 19 units put f0 at
+* 10 kHz at the nominal codes; 20 units gave 9.64 kHz.
 XREF16 vg   vg   vss tune_bank_leg16
-XREF4  vg   vg   vss tune_bank_leg4
+XREF2  vg   vg   vss tune_bank_leg2
+XREF1  vg   vg   vss tune_bank_unit
 
 * The top diode lifts iref to the vcas rail that gates every leg switch.
 * It is as long as the switch, so an enabled leg sits a few tenths of a volt

@@ -463,3 +463,27 @@ def test_phase_margin_reads_a_leading_return_ratio_modulo_360():
     assert np.degrees(np.unwrap(np.angle(leading)))[-1] > np.degrees(np.unwrap(np.angle(loop)))[-1] + 300
     assert measure.phase_margin(frequency, leading) == pytest.approx(lagging, abs=0.5)
     assert lagging == pytest.approx(exact_margin(1000, 100, 300e3), abs=0.3)
+
+
+@pytest.mark.parametrize("log, passes", [
+    ("Note: Dynamic gmin stepping completed\n", True),
+    ("Note: Transient op started\n", False),
+    ("warm-up operating point\nNote: Transient op started\nmeasured operating point\ngmin stepping completed\n", True),
+    ("warm-up operating point\nNote: Transient op started\nmeasured operating point\nNote: Transient op started\n", False),
+    ("Note: Transient op started\nwarm-up operating point\nmeasured operating point\n", False),
+    ("warm-up operating point\nNote: Transient op started\n", False),
+    ("warm-up operating point\nmeasured operating point\nwarm-up operating point\nNote: Transient op started\n"
+     "measured operating point\nok\n", True),
+])
+def test_operating_point_check(tmp_path, log, passes):
+    (tmp_path / "run.log").write_text(log)
+    if passes:
+        measure.check_operating_point(tmp_path)
+    else:
+        with pytest.raises(MeasureError):
+            measure.check_operating_point(tmp_path)
+
+
+def test_operating_point_check_needs_a_log(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.check_operating_point(tmp_path)

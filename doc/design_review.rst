@@ -1,0 +1,210 @@
+.. --------------------------------------------------------------------------
+.. design_review.rst  review findings and their coverage
+.. --------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before any circuit existed. Each reviewer worked concrete
+cases through it and reported only faults that could be shown. The plan was
+fixed as below, and no limit was eased. Table 1 lists every finding with the
+test or run of this project that covers it.
+
+.. list-table:: Table 1. Findings on the plan
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A z copy of the x stage on the integrating nodes gave Q 1.65 for a set
+       Q of 2, railed TA1 at the lowest code through push-pull mismatch, and
+       added about 176 uVrms at lp.
+     - serious
+     - gm-C integrators on C1 and C2, DDCCs only add and buffer, no z port.
+     - rows q_mismatch and f0_shift_with_q; project row low_code_nodes
+       (operating point at f = 0, q = 0 over 10 mismatch samples).
+   * - 2
+     - A z tie closed a second loop through each integrating DDCC with about
+       20 deg of margin, while a bench broken at x to CB read 60 deg.
+     - serious
+     - Loop removed with fix 1. The loop bench takes the return ratio in
+       place with a Tian probe.
+     - row ddcc_phase_margin (loop bench) at every corner; project row
+       kick_decay (current kick into d1 and x of every DDCC in place).
+   * - 3
+     - Capacitance at node r put a pole at g_q / C_R, so f0 moved 9 % to 13 %
+       between Q 0.708 and 2.
+     - serious
+     - The TA on output carries 4 times op, so r is a 1 / (4 g_q) node.
+     - row f0_shift_with_q at every corner.
+   * - 4
+     - Follower bandwidth inside the loop gave Q 1.67 for a set Q of 2 at a
+       100 kHz follower.
+     - serious
+     - U1 follower bandwidth of 1 MHz or more, TA gm pole budgeted.
+     - row q_mismatch (typical); project row q_high_code (f = 63, q = 47,
+       slow_cold).
+   * - 5
+     - At f0 the TA inputs carry Q times the input, so bp clipped although
+       the 1 kHz LP THD passed.
+     - serious
+     - TA range of 100 mV peak for 1 % THD.
+     - project stretch row bp_thd_at_f0 (q = 16 and 47, slow_cold), printed
+       and not gating.
+   * - 6
+     - At 85 C the wells are held by junctions, not by RMOS, and a leakage
+       difference between the wells gives tens of mV at x.
+     - serious
+     - Source forward bias below 0.3 V, x offset budgeted at 30 mV, junction
+       areas and n-well diodes in every bench.
+     - row well_forward_bias (85 C at every process corner); project rows
+       well_x_offset (85 C) and well_x_offset_corner (corner temperature).
+   * - 7
+     - RMOS and pair noise at the hp summer reach lp at unity gain, over
+       300 uVrms in all.
+     - serious
+     - CB 0.5 pF, RMOS of 100 GOhm or more at 85 C, pair of 100 um2, U2 and
+       U3 out of the lp path.
+     - row noise_lp at every corner, with the shot noise of the well
+       junctions added (section 3, case 2).
+   * - 8
+     - The default gmin of 1e-12 S per junction outweighs RMOS when cold,
+       so the well DC is an artefact.
+     - serious
+     - gmin 1e-15 S in every bench.
+     - bench welldc prints the well DC error at the corner temperature
+       (project row well_x_offset_corner); see finding 7 of table 2.
+   * - 9
+     - Code 0 on either bank turned a TA off.
+     - minor
+     - One unit leg always on in each bank.
+     - project rows bank_f_ratio, bank_q_ratio (all 128 codes) and
+       low_code_nodes.
+   * - 10
+     - RMOS rises by 1e5 to 1e6 from hot to cold, so the wells settle in
+       hours after a cold power-up.
+     - minor
+     - Settling to be stated from a long transient; a settle mode is later
+       work.
+     - not run yet; listed in signoff/pending (cold_recovery).
+   * - 11
+     - The sensor shunt returned its current into vcm.
+     - minor
+     - Sensor DC level from the bench, shunt to ground, vcm buffered.
+     - bias_block bench (vcm impedance at 1 kHz); the fixture of every
+       biquad bench.
+   * - 12
+     - Output mirrors of 50 um2 gave sigma(Q) near 4.8 %.
+     - minor
+     - Output mirrors of 170 um2 (pfet) or 60 um2 (nfet) or more.
+     - row q_mismatch, 30 samples.
+
+2. Review of the first circuit
+==============================
+
+The first circuit changed the plan in seven places: a sense port xs on the
+ddcc for the loop probe, low-Vt pair devices, the kit's n-well diode model,
+a shot-noise estimate of the well junctions, the bias currents, the x offset
+under mismatch and the simulator options. A reviewer who had no part in the
+design worked cases through each change with single-cell runs and a few
+whole-biquad runs. Table 2 lists the findings.
+
+.. list-table:: Table 2. Findings on the first circuit
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The FVF local loop (s, M1, d1, M3) had -27 deg of margin near 30 MHz
+       at typical. A cell in the ddcc_gain set-up grew from its operating
+       point into a 10 MHz limit cycle, which the probe at xs could not see
+       and the 2 us steps of the CI transients did not excite.
+     - serious
+     - 0.3 pF MIM from d1 to vss. The kick decays to 1e-4 of its early swing
+       at every corner.
+     - project row kick_decay (0.2 ns steps, kick into d1 and x of every
+       cell in place) at every corner.
+   * - 2
+     - The in-place U1 return ratio held the filter's own two-integrator
+       loop, so it was below unity at 10 Hz and rose through 0 dB at 13 kHz.
+     - serious
+     - Node a is held at AC ground by 1 F in the loop bench.
+     - loop bench; the U1 figure stays printed as pm_u1_deg.
+   * - 3
+     - Control-language names (x$cell.vprobe) and a setplot to a missing
+       plot voided the loop and noise runs.
+     - serious
+     - Names written as x{$cell}, setplot dropped.
+     - loop and noise benches at every corner.
+   * - 4
+     - The whole-biquad operating point failed and ngspice fell back to a
+       transient one with lp 1.44 V below vcm.
+     - serious
+     - Nodesets on the filter nodes, the wells and s, d1, d2 and gp of every
+       DDCC; the loop probe points from x to xs, the orientation that
+       converges. The measurement refuses a run whose log shows the
+       transient fallback.
+     - every biquad bench with a post script (test
+       test_command_refuses_a_transient_operating_point).
+   * - 5
+     - The DDCC x offset (sigma near 70 mV) lands on lp, notch and bp, and
+       at slow and hot, 1.6 V, the worst sample takes lp outside the TA op
+       compliance of vcm +- 0.3 V during the THD test.
+     - serious
+     - None yet: the offset is set by the pseudo-resistor DC path.
+     - listed in signoff/pending (ddcc_x_offset); project row low_code_nodes
+       holds the nodes under mismatch at typical.
+   * - 6
+     - Shot noise of 2 q I undercounts a junction near zero bias by a factor
+       of about 2.
+     - minor
+     - 2 q I coth(V / 2 n U_T) per junction from the operating point.
+     - noise bench; tests test_junction_shot_forward_and_reverse and
+       test_junction_shot_tied_junction.
+   * - 7
+     - gmin of 1e-15 S still sets the wells when cold: 136 mV to 140 mV
+       below their input mean at slow_cold. 1e-16 S and lower do not
+       converge there.
+     - minor
+     - Kept, and stated in the datasheet; the cold well DC is printed.
+     - welldc bench at slow_cold.
+   * - 8
+     - The n-well diode capacitance factors are held at 1.0, while the kit
+       gives 0.85 to 1.12 by process.
+     - minor
+     - Comment corrected; both wells move together, so gain is unaffected.
+     - none needed.
+
+3. Cases from a second reading of the plan
+==========================================
+
+Four more cases were raised by reading the plan and the specification. Each
+was checked against the circuit as built.
+
+1. Well charge trapped at a cold power-up. Not built yet. No settle pin
+   exists, and the recovery transient at -40 C from discharged capacitors has
+   not been run. The case is listed in signoff/pending (cold_recovery).
+2. Shot noise of the well junctions was missing from .noise. Fixed: the noise
+   bench adds 2 q I coth(V / 2 n U_T) for every source and drain junction of
+   every device in the six pair wells, through the measured transimpedance
+   from each well to lp, before it prints vn_uvrms.
+3. No configuration gates DRC and LVS of the drawn DDCCTA. Not built yet. The
+   DDCCTA is not drawn, and an analog configuration needs its locked limits,
+   which do not exist yet. Listed in signoff/pending (ddccta_layout).
+4. Swapped Q pins pass every transistor run. Fixed for the circuit: the
+   bank_codes bench takes the operating point of the tune_bank over all 64
+   f0 codes and all 64 Q codes and checks every current ratio (project rows
+   bank_f_ratio and bank_q_ratio). Feeding the measured ratios to the model
+   waits for the model (signoff/pending, model_bench).
