@@ -1,0 +1,19 @@
+# Biquad operating point: Newton fails and ngspice falls back to a transient point
+
+## 1. Cause
+
+The wells and the pull-up gates of the three DDCCs hang on pseudo-resistors of 1e13 Ohm or more, and gmin is 1e-15 S. From a zero guess, plain Newton, gmin stepping and source stepping all failed on the whole biquad, and ngspice fell back to a transient operating point without an error. That point was wrong (lp 1.44 V below vcm in one run), and the resp bench printed a response around it. Each later analysis solved its own point again, starting from the previous solution, so the solves alternated between converged and fallback. Under mismatch at typical, 20 of 30 qmatch samples fell back.
+
+## 2. Fix
+
+Three measures together:
+
+- Nodesets on the filter nodes, the wells, and s, d1, d2 and gp of every DDCC (benches/fixture.sp).
+- Every deck solves a warm-up point first, between the echoed lines "warm-up operating point" and "measured operating point". The fallback is allowed there only, and the solves after it start near the answer.
+- rshunt of 1e15 Ohm (1e-15 S from every node to ground) in the simulator options. With it, 30 of 30 qmatch samples and 10 of 10 lowcode samples converged. At 1e16 Ohm, 5 of 30 and 4 of 10 still fell back.
+
+The measurement refuses every run whose log shows the fallback outside the warm-up stretch. rshunt pulls the wells down further at 27 C and below, where gmin already sets them. At typical the well sits about 100 mV below the mean of its inputs with rshunt, against about 32 mV without it. At 85 C, junction leakage of pA outweighs both.
+
+## 3. Run
+
+resp, qmatch (30 samples) and lowcode (10 samples) at typical through signoff sim, with no rshunt and with rshunt of 1e15, 1e16 and 1e17 Ohm, counting the logs that hold "Transient op started".
