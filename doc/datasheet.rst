@@ -1,0 +1,179 @@
+.. --------------------------------------------------------------------------
+.. datasheet.rst  plume-biquad datasheet
+.. --------------------------------------------------------------------------
+
+==========================================
+plume-biquad: tunable 10 kHz biquad, SKY130
+==========================================
+
+1. Description
+==============
+
+plume-biquad is a voltage-mode second-order filter for a machine-vibration
+sensor readout. One input gives low-pass, band-pass, high-pass and notch
+outputs. f0 and Q are set by two 6-bit static codes that switch mirror legs of
+a bank fed by a 100 nA reference. Three DDCCTAs and two grounded 10 pF MIM
+capacitors form a gm-C two-integrator loop.
+
+Each DDCCTA is a DDCC followed by a transconductor (TA). The DDCC sums
+voltages on a multiple-input bulk-driven PMOS pair inside a flipped voltage
+follower with a class-AB output stage. Each y input reaches the n-well of its
+input device through a 0.5 pF MIM capacitor shunted by two antiparallel
+cut-off PMOS devices, and each input device has its own n-well. The TA is a
+weak-inversion low-Vt PMOS pair linearised by triode degeneration, with an op
+output and an on output of -4 times op.
+
+2. Pins
+=======
+
+Table 1 lists the pins of the biquad cell.
+
+.. list-table:: Table 1. Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vin
+     - input
+     - signal input, DC level near vdd / 2
+   * - lp, bp, hp, notch
+     - output
+     - filter outputs around vcm; lp is the C2 node (load 0.5 pF at most),
+       the others are DDCC x terminals (0.5 pF)
+   * - vcm
+     - output
+     - buffered half supply, the reference of every output
+   * - iref
+     - input
+     - 100 nA drawn from vdd into the pin
+   * - f0 ... f5
+     - input
+     - f0 code f, static CMOS levels, f0 is the LSB
+   * - q0 ... q5
+     - input
+     - Q code q, static CMOS levels, q0 is the LSB
+   * - vdd, vss
+     - supply
+     - 1.6 V to 1.95 V
+
+3. Operation
+============
+
+The f0 code sets the two integrator transconductors to g_f = (f + 1) I_LSB
+times 6.65 per volt at typical, with I_LSB = iref / 19 = 5.26 nA, so f = 19
+gives 10 kHz. The Q code sets the damping transconductor to g_q = g_f (q + 1) /
+24, so Q = (q + 1) / 24: q = 16 gives 0.708 and q = 47 gives 2.00. Each bank
+keeps one unit leg on, so no code turns a transconductor off.
+
+.. code-block:: text
+
+   D(s)  = s^2 C^2 + s C g_f^2 / g_q + g_f^2
+   lp    = g_f^2 / D         bp = s C g_f / D
+   hp    = s^2 C^2 / D       notch = (s^2 C^2 + g_f^2) / D
+
+Every figure of the biquad is taken with the sensor model of the benches: a
+source at vdd / 2 with 10 kOhm in series and 20 pF to ground, a supply through
+1 Ohm, 0.5 pF on each output and the code pins driven through 1 kOhm.
+
+4. Performance
+==============
+
+RESULTS
+
+5. Changes from the 1 V original
+================================
+
+The DDCCTA and its multiple-input bulk-driven pair follow Kumngern, Khateb
+and Kulej, "1-V Mixed-Mode Universal Filter Using Differential Difference
+Current Conveyor Transconductance Amplifiers" (sections 2.1 and 3), which was
+designed for a 0.18 um process at 1 V. Four things were changed for this
+readout in SKY130.
+
+Supply
+   The filter runs from 1.6 V to 1.95 V, the readout's supply, instead of
+   +-0.5 V. The extra headroom is spent on self-cascode mirrors and on a
+   low-Vt input pair whose source sits near vcm. A standard-Vt pair device
+   would need its gate bias below vss at every corner.
+
+Capacitor size
+   C1 and C2 are 10 pF MIM capacitors instead of 0.26 nF, so the transconductors
+   run at 100 nA instead of 5 uA for the same 10 kHz. That brings the filter
+   from 374 uW to about 43 uW, and it puts the TAs in weak inversion, where g
+   follows Iset to within 5 % over the codes.
+
+Well isolation
+   Each input device sits in its own n-well with its three input capacitors,
+   so the wells of a pair can differ. The n-well diode to the substrate is
+   modelled for each well with its drawn area and perimeter.
+
+Junction bias when hot
+   At 85 C the junctions of the wells leak pA, which outweighs cut-off
+   resistors of 100 GOhm, so each well is held by the source junction of its
+   pair device and by the input-side junctions of its cut-off resistors. The
+   pair bias keeps that forward bias near 36 mV, below the 0.3 V of the
+   specification. The shot noise of those junctions is counted in the noise
+   figure (section 6).
+
+Current-mode outputs of the original are not provided.
+
+6. Simulation conditions
+========================
+
+Every figure is from ngspice 45 with the kit's continuous models at the
+corners of table 2, on the schematic with junction areas on every MOS,
+n-well diodes of the input wells and estimated wire capacitance. No figure is
+from an extracted layout yet.
+
+.. list-table:: Table 2. Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+   * - typical
+     - tt
+     - 1.8 V
+     - 27 C
+     - nominal
+   * - slow_cold
+     - ss
+     - 1.6 V
+     - -40 C
+     - high
+   * - fast_hot
+     - ff
+     - 1.95 V
+     - 85 C
+     - low
+
+Two simulator settings bear on the wells. gmin is 1e-15 S across every
+junction. Above 0 C the biquad decks also put 1e-15 S from every node to
+ground (rshunt), because without it about half of the operating points at
+typical fail to converge. At 27 C and below these conductances outweigh the
+cut-off resistors, so the well DC level printed at typical and slow_cold is an
+artefact of the simulator: at slow_cold the wells sit about 150 mV below the
+mean of their inputs. At 85 C the pA leakage of the junctions sets the wells
+and the artefact is small.
+
+BSIM4 gives source and drain junctions no shot noise. The noise bench reads
+the current and voltage of every junction in the six input wells at the
+operating point, takes the transimpedance from each well to lp, and adds
+2 q I coth(V / 2 n U_T) per junction to the .noise result in quadrature.
+
+7. Planted fault
+================
+
+The sign-off plants one circuit fault in a copy of the project: the iset pins
+of U2 and U3 swapped in the biquad, so TA2 runs on the Q current. f0 falls to
+about 8.1 kHz, and the centre_typical row must fail. A swapped y input of the
+hp summer was tried first, but it turns the loop to positive feedback, and
+the response then has no LP phase crossing to measure.
+
+8. Open items
+=============
+
+signoff/pending lists every row that is not met and every part that is not
+built, with its reason.

@@ -10,10 +10,12 @@ Three measures together:
 
 - Nodesets on the filter nodes, the wells, and s, d1, d2 and gp of every DDCC (benches/fixture.sp).
 - Every deck solves a warm-up point first, between the echoed lines "warm-up operating point" and "measured operating point". The fallback is allowed there only, and the solves after it start near the answer.
-- rshunt of 1e15 Ohm (1e-15 S from every node to ground) in the simulator options. With it, 30 of 30 qmatch samples and 10 of 10 lowcode samples converged. At 1e16 Ohm, 5 of 30 and 4 of 10 still fell back.
+- rshunt of 1e15 Ohm (1e-15 S from every node to ground), set by each biquad deck when the temperature is above 0 C. With it, 30 of 30 qmatch samples and 10 of 10 lowcode samples converged at typical. At 1e16 Ohm, 5 of 30 and 4 of 10 still fell back.
 
-The measurement refuses every run whose log shows the fallback outside the warm-up stretch. rshunt pulls the wells down further at 27 C and below, where gmin already sets them. At typical the well sits about 100 mV below the mean of its inputs with rshunt, against about 32 mV without it. At 85 C, junction leakage of pA outweighs both.
+rshunt was first set for every corner in the simulator options. At slow_cold it outweighed the cut-off resistors (near 1e17 Ohm at -40 C), pulled the class-AB gate and the wells away, and the whole run failed: ddcc_gain 45 %, LP gain -4.3 dB, Q 3.46 at the highest code. The fallback had appeared only at typical, so the shunt is now kept off below 0 C.
+
+The measurement refuses every run whose log shows the fallback outside the warm-up stretch. rshunt pulls the wells down further at 27 C, where gmin already sets them. At typical the well sits about 100 mV below the mean of its inputs with rshunt, against about 32 mV without it. At 85 C, junction leakage of pA outweighs both.
 
 ## 3. Run
 
-resp, qmatch (30 samples) and lowcode (10 samples) at typical through signoff sim, with no rshunt and with rshunt of 1e15, 1e16 and 1e17 Ohm, counting the logs that hold "Transient op started".
+An operating-point deck at f = 19, q = 47 over six mismatch samples at typical through signoff sim, with no rshunt and with rshunt of 1e15, 1e16 and 1e17 Ohm, and with other options (abstol, gminsteps, gminfactor, noopiter, itl6) that did not help, counting the logs that hold "Transient op started"; then qmatch (30 samples) and lowcode (10 samples) at typical, and a signoff run with the shunt at every corner.
