@@ -153,9 +153,11 @@ whole-biquad runs. Table 2 lists the findings.
        transient one with lp 1.44 V below vcm.
      - serious
      - Nodesets on the filter nodes, the wells and s, d1, d2 and gp of every
-       DDCC; the loop probe points from x to xs, the orientation that
-       converges. The measurement refuses a run whose log shows the
-       transient fallback.
+       DDCC, a warm-up solve before the measured ones, a shunt of 1e-15 S on
+       every node above 0 C, and the loop probe pointing from x to xs, the
+       orientation that converges. The measurement refuses a run whose log
+       shows the fallback outside the warm-up. The shunt moves the typical
+       class-AB bias (signoff/pending, sim_shunt).
      - every biquad bench with a post script (test
        test_command_refuses_a_transient_operating_point).
    * - 5
