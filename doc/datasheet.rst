@@ -61,7 +61,7 @@ Table 1 lists the pins of the biquad cell.
 ============
 
 The f0 code sets the two integrator transconductors to g_f = (f + 1) I_LSB
-times 6.65 per volt at typical, with I_LSB = iref / 19 = 5.26 nA, so f = 19
+times 6.65 per volt at typical (ta_block bench, Iset 100 nA), with I_LSB = iref / 19 = 5.26 nA, so f = 19
 gives 10 kHz. The Q code sets the damping transconductor to g_q = g_f (q + 1) /
 24, so Q = (q + 1) / 24: q = 16 gives 0.708 and q = 47 gives 2.00. Each bank
 keeps one unit leg on, so no code turns a transconductor off.
@@ -225,7 +225,8 @@ Capacitor size
    C1 and C2 are 10 pF MIM capacitors instead of 0.26 nF, so the transconductors
    run at 100 nA instead of 5 uA for the same 10 kHz. That brings the filter
    from 374 uW to 43 uW (68 uW with the simulator's shunt, section 6), and it puts the TAs in weak inversion, where g
-   follows Iset to within 5 % over the codes.
+   follows Iset to within 5 % from 5 nA to 340 nA (ta_block bench at
+   typical, swept over Iset).
 
 Well isolation
    Each input device sits in its own n-well with its three input capacitors,
