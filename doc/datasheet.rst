@@ -178,6 +178,11 @@ figure here is a schematic figure.
      - 0.02 mV
      - 0.12 mV
      - 0.07 mV
+   * - well DC below its input mean at the corner temperature (project)
+     - at most 10 mV
+     - 104 mV, missed
+     - 147 mV, missed
+     - 42 mV, missed
    * - x offset from the wells at the corner temperature (project)
      - at most 30 mV
      - 4.1 mV

@@ -81,7 +81,8 @@ test or run of this project that covers it.
      - serious
      - gmin 1e-15 S in every bench.
      - bench welldc prints the well DC error at the corner temperature
-       (project row well_x_offset_corner); see finding 7 of table 2.
+       (project rows well_dc_corner and well_x_offset_corner, both listed
+       in signoff/pending); see finding 7 of table 2.
    * - 9
      - Code 0 on either bank turned a TA off.
      - minor
