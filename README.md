@@ -68,6 +68,7 @@ make check    # pytest, then signoff run signoff/biquad.toml, then the open list
 | cells/ | one block a file: ddcc, ta, tune_bank, bulk_bias (leaf cells), ddccta and biquad (levels above) |
 | benches/ | ngspice decks of every row, the block benches, and measure.py, which turns their tables into figures |
 | signoff/ | biquad.limits.toml (copy of the locked rows), biquad.toml (benches and project rows), pending (open items) |
+| layout/ | drawing frame of the DDCCTA on the kit's layers (klayout.db) |
 | tests/ | pytest of measure.py, cases/ (inputs written here), faults/ (planted faults) |
 | doc/ | datasheet, design review, design notes, plots |
 
