@@ -46,8 +46,13 @@ rq3 q3_drive q3 1k
 rq4 q4_drive q4 1k
 rq5 q5_drive q5 1k
 
+* ------------------------------------------------------------ settle pin
+* released (low) for the whole run; the recovery bench drives its own
+vsettle settle_drive 0 0
+rsettle settle_drive settle 1k
+
 * ------------------------------------------------------------ filter and loads
-xdut vin lp bp hp notch vcm iref f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 vdd 0 biquad
+xdut vin lp bp hp notch vcm iref f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 settle vdd 0 biquad
 clp    lp    0 0.5p
 cbp    bp    0 0.5p
 chp    hp    0 0.5p
@@ -65,3 +70,5 @@ cnotch notch 0 0.5p
 .nodeset v(xdut.xu1.xddcc.s)={vdd/2} v(xdut.xu1.xddcc.d1)=0.48 v(xdut.xu1.xddcc.d2)=0.48 v(xdut.xu1.xddcc.gp)={vdd-0.57}
 + v(xdut.xu2.xddcc.s)={vdd/2} v(xdut.xu2.xddcc.d1)=0.48 v(xdut.xu2.xddcc.d2)=0.48 v(xdut.xu2.xddcc.gp)={vdd-0.57}
 + v(xdut.xu3.xddcc.s)={vdd/2} v(xdut.xu3.xddcc.d1)=0.48 v(xdut.xu3.xddcc.d2)=0.48 v(xdut.xu3.xddcc.gp)={vdd-0.57}
+.nodeset v(xdut.xu1.xddcc.gr)={vdd-1.1} v(xdut.xu2.xddcc.gr)={vdd-1.1} v(xdut.xu3.xddcc.gr)={vdd-1.1}
++ v(xdut.xu1.xddcc.settleb)={vdd} v(xdut.xu2.xddcc.settleb)={vdd} v(xdut.xu3.xddcc.settleb)={vdd}

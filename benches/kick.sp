@@ -22,11 +22,6 @@ ikx3 0 bp                dc 0 pulse(0 20p 0.5u 1n 1n 5n 10)
 .control
 set num_threads=1
 
-* A shunt of 1e-15 S on every node lets the operating point converge when
-* warm. Below 0 C it would outweigh the cut-off resistors, so it stays off.
-if $temp > 0
-  option rshunt=1e15
-end
 save v(xdut.xu1.xddcc.s) v(xdut.xu2.xddcc.s) v(xdut.xu3.xddcc.s) v(hp) v(notch) v(bp)
 echo "warm-up operating point"
 op

@@ -17,8 +17,8 @@ vsig vsig vsrc_dc dc 0 ac 0
 * through U1 (hp, TA1, a, TA2, lp, U1) stays shut out of the return ratio.
 chold xdut.a vcm 1
 
-.subckt ddccta yp1 yp2 yn1 yn2 x tp tn op on ib iset vbg vcm vdd vss
-xddcc  yp1 yp2 yn1 yn2 x xs ib vbg vcm vdd vss ddcc
+.subckt ddccta yp1 yp2 yn1 yn2 x tp tn op on ib iset vbg vcm settle vdd vss
+xddcc  yp1 yp2 yn1 yn2 x xs d1 d1 ib vbg vcm settle vdd vss ddcc
 vprobe x xs dc 0 ac 0
 iprobe 0   x dc 0 ac 0
 xta    tp tn op on iset vdd vss ta
@@ -27,11 +27,6 @@ xta    tp tn op on iset vdd vss ta
 .control
 set num_threads=1
 
-* A shunt of 1e-15 S on every node lets the operating point converge when
-* warm. Below 0 C it would outweigh the cut-off resistors, so it stays off.
-if $temp > 0
-  option rshunt=1e15
-end
 set wr_singlescale
 set wr_vecnames
 echo "warm-up operating point"

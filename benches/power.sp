@@ -12,11 +12,6 @@ vsig vsig vsrc_dc dc 0
 .control
 set num_threads=1
 
-* A shunt of 1e-15 S on every node lets the operating point converge when
-* warm. Below 0 C it would outweigh the cut-off resistors, so it stays off.
-if $temp > 0
-  option rshunt=1e15
-end
 save i(vsupply) v(vdd_source)
 echo "warm-up operating point"
 op

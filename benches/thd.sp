@@ -12,11 +12,6 @@ vsig vsig vsrc_dc dc 0 sin(0 75m 1k)
 .control
 set num_threads=1
 
-* A shunt of 1e-15 S on every node lets the operating point converge when
-* warm. Below 0 C it would outweigh the cut-off resistors, so it stays off.
-if $temp > 0
-  option rshunt=1e15
-end
 set wr_singlescale
 set wr_vecnames
 save v(lp) v(vcm) v(vsig) v(vsrc_dc)

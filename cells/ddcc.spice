@@ -3,9 +3,10 @@
 * multiple-input bulk-driven DDCC with class-AB output
 * ----------------------------------------------------------------
 
-.subckt ddcc yp1 yp2 yn1 yn2 x xs ib vbg vcm vdd vss
-* xs is the far end of the x branch of well B. The level above ties it to x,
-* and a loop bench opens the loop there.
+.subckt ddcc yp1 yp2 yn1 yn2 x xs d1 d1s ib vbg vcm settle vdd vss
+* xs is the far end of the x branch of well B and d1s the gate of the FVF
+* shunt. The level above ties xs to x and d1s to d1, and a loop bench opens
+* the x loop and the FVF loop there.
 
 * ---------------------------------------------------------------- bias
 * PMOS unit W/L = 2/2 at 0.5 uA sits in moderate inversion, so ib stays
@@ -57,22 +58,24 @@ XM5B2 n5b  nb  vss  vss   sky130_fd_pr__nfet_01v8     w=2    l=20   ad=0.58   as
 * FVF shunt, two low-Vt units of 0.5 uA. The unit matches the pull-down,
 * so d1 sits at d2, and its V_GS (0.41 V to 0.55 V) keeps d1 inside the
 * window between the sink overdrive and S less the pair's V_DSsat.
-XM3A  s    d1  vss  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
-XM3B  s    d1  vss  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XM3A  s    d1s vss  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XM3B  s    d1s vss  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * FVF loop compensation, 0.3 pF on d1. Without it the local loop through
 * M1 and M3 has no phase margin near 20 MHz and the cell rings by itself.
 XCD1  d1   vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
 * ---------------------------------------------------------------- bulk inputs
-* 0.500 pF each (15.66 um square with the kit's edge term), top plate on
-* the well
-XCA1  wella yp1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCA2  wella yp2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCA3  wella vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCB1  wellb yn1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCB2  wellb yn2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCB3  wellb xs  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* 1.0 pF each (22.2 um square with the kit's edge term), top plate on the
+* well. The shot noise of the well junctions at 85 C reaches x as
+* i / (2 pi f CB), so 0.5 pF missed the LP noise limit at fast_hot. More than
+* 1 pF loads node r enough to move f0 by over 4 % between Q 0.707 and 2.
+XCA1  wella yp1 sky130_fd_pr__cap_mim_m3_1 w=22.2  l=22.2 
+XCA2  wella yp2 sky130_fd_pr__cap_mim_m3_1 w=22.2  l=22.2 
+XCA3  wella vcm sky130_fd_pr__cap_mim_m3_1 w=22.2  l=22.2 
+XCB1  wellb yn1 sky130_fd_pr__cap_mim_m3_1 w=22.2  l=22.2 
+XCB2  wellb yn2 sky130_fd_pr__cap_mim_m3_1 w=22.2  l=22.2 
+XCB3  wellb xs  sky130_fd_pr__cap_mim_m3_1 w=22.2  l=22.2 
 
 * Pseudo-resistors, two antiparallel standard-Vt devices (|Vth| near 1 V)
 * in the pair well with a shared input-side diffusion. That junction sets
@@ -90,6 +93,27 @@ XRB2P yn2   wellb wellb wellb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0588 as=0.
 XRB2Q wellb yn2   yn2   wellb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
 XRB3P xs    wellb wellb wellb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0588 as=0.1218 pd=0.7  ps=1.42
 XRB3Q wellb xs    xs    wellb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
+
+* Settle switches, one low-Vt transmission gate across each pseudo-resistor.
+* While settle is high every well sits at the mean of its three inputs
+* through equal switches, with the x loop closed, so the wells keep the right
+* charge when it falls. Signals stay near mid-supply, so both halves of an
+* open gate are off by 0.8 V or more and add only fA of junction leakage to
+* the wells at 85 C.
+XSIN  settleb settle vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSIP  settleb settle vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSA1N yp1   settle  wella vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSA1P yp1   settleb wella vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSA2N yp2   settle  wella vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSA2P yp2   settleb wella vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSA3N vcm   settle  wella vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSA3P vcm   settleb wella vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB1N yn1   settle  wellb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB1P yn1   settleb wellb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB2N yn2   settle  wellb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB2P yn2   settleb wellb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB3N xs    settle  wellb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB3P xs    settleb wellb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Pair wells of 23 x 7 um (four fingers in a row, the pseudo-resistor
 * strips and the n-tap). The kit sets scale=1e-6, so the diode takes its
@@ -110,12 +134,19 @@ XM9A  x    gp  vdd  vdd   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as
 XM9B  x    gp  vdd  vdd   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
 XM9C  x    gp  vdd  vdd   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
 
-* Pull-up gate held at the ib diode through a pseudo-resistor in its own
-* n-well tied to ib. L = 1 um: with L = 4 um the DC solution at slow_cold
-* fell back to a transient operating point.
-XRGP  gp   ib  ib   ib    sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.0588 as=0.1218 pd=0.7   ps=1.42
-XRGQ  ib   gp  gp   ib    sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.0588 pd=1.42  ps=0.7
-DWG   vss ib sky130_fd_pr__model__parasitic__diode_ps2nw area=25 pj=20 off
+* Pull-up gate held at the ib diode through MR, a long low-Vt PMOS that the
+* replica diode MRD keeps in weak inversion, so gp has a conducting DC path
+* of some tens of MOhm at every corner and CC1 still drives the pull-up above
+* a few kHz. MRD takes about 70 nA from ib through the 0.5/80 sink on nb, so
+* the ib diode and its copies run 7 % above 0.5 uA a unit. W = 0.42 at
+* L = 20 falls in a bin whose slow models ngspice refuses.
+XMRD  gr   gr   ib   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58
+XMRS1 gr   nb   nrs1 vss  sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMRS2 nrs1 nb   nrs2 vss  sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMRS3 nrs2 nb   nrs3 vss  sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMRS4 nrs3 nb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMR1  gp   gr   nr1  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.9  l=20   ad=0.261  as=0.261  pd=2.38  ps=2.38
+XMR2  nr1  gr   ib   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.9  l=20   ad=0.261  as=0.261  pd=2.38  ps=2.38
 
 * CC1 0.97 pF, ten times the pull-up gate; CC2 0.153 pF sets the loop's
 * unity gain near 0.95 MHz with 63 deg at fast_hot
@@ -133,12 +164,12 @@ CWGP  gp    vss 2f
 CWNB  nb    vss 2f
 
 * MIM bottom plates on metal 3, about 35 aF/um2 to the substrate
-CPY1  yp1   vss 9f
-CPY2  yp2   vss 9f
-CPY3  vcm   vss 9f
-CPN1  yn1   vss 9f
-CPN2  yn2   vss 9f
-CPX   x     vss 14f
+CPY1  yp1   vss 17f
+CPY2  yp2   vss 17f
+CPY3  vcm   vss 17f
+CPN1  yn1   vss 17f
+CPN2  yn2   vss 17f
+CPX   x     vss 22f
 CPGP  gp    vss 17f
 
 .ends ddcc

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * ddccta.spice  DDCC followed by its transconductor
 * ----------------------------------------------------------------------------
-.subckt ddccta yp1 yp2 yn1 yn2 x tp tn op on ib iset vbg vcm vdd vss
-xddcc yp1 yp2 yn1 yn2 x x ib vbg vcm vdd vss ddcc
+.subckt ddccta yp1 yp2 yn1 yn2 x tp tn op on ib iset vbg vcm settle vdd vss
+xddcc yp1 yp2 yn1 yn2 x x d1 d1 ib vbg vcm settle vdd vss ddcc
 xta   tp tn op on iset vdd vss ta
 .ends ddccta
