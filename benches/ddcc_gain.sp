@@ -10,78 +10,81 @@ set num_threads=1
 * the pseudo-resistor nodes need more than the default 100 DC iterations
 option itl1=1000
 op
+let level = v(yp1s)
+let middle = v(vcm)
+set level = "$&level"
+set middle = "$&middle"
+set errors = ( )
 
-* one y input at a time
-ac lin 1 1k 1k
-let error = mag(v(x)/v(yp1) - 1)
-set error_yp1 = "$&error"
-let error = abs(mag(v(x)/v(yp1)) - 1)
-set magerr_yp1 = "$&error"
-alter @vsig_yp1[acmag] = 0
-alter @vsig_yp2[acmag] = 1
-ac lin 1 1k 1k
-let error = mag(v(x)/v(yp2) - 1)
-set error_yp2 = "$&error"
-let error = abs(mag(v(x)/v(yp2)) - 1)
-set magerr_yp2 = "$&error"
-alter @vsig_yp2[acmag] = 0
-alter @vsig_yn1[acmag] = 1
-ac lin 1 1k 1k
-let error = mag(v(x)/v(yn1) + 1)
-set error_yn1 = "$&error"
-let error = abs(mag(-v(x)/v(yn1)) - 1)
-set magerr_yn1 = "$&error"
-alter @vsig_yn1[acmag] = 0
-alter @vsig_yn2[acmag] = 1
-ac lin 1 1k 1k
-let error = mag(v(x)/v(yn2) + 1)
-set error_yn2 = "$&error"
-let error = abs(mag(-v(x)/v(yn2)) - 1)
-set magerr_yn2 = "$&error"
+* Three DC cases: every y at vydc (x stays at vcm), yp1 alone at vydc (x
+* follows it) and yn1 alone at vydc (x goes the other way), so x covers
+* 0.5 V to 1.1 V on both sides of the class-AB stage. In each, the four
+* inputs are measured one at a time with a complex error.
 
-* worst of four, complex error so that phase counts too
-let err_yp1_pct = 100*$error_yp1
-let err_yp2_pct = 100*$error_yp2
-let err_yn1_pct = 100*$error_yn1
-let err_yn2_pct = 100*$error_yn2
-compose errors values $error_yp1 $error_yp2 $error_yn1 $error_yn2
-let err_pct = 100*vecmax(errors)
-compose magerrors values $magerr_yp1 $magerr_yp2 $magerr_yn1 $magerr_yn2
-let err_mag_pct = 100*vecmax(magerrors)
-print err_yp1_pct err_yp2_pct err_yn1_pct err_yn2_pct
+* every y at vydc
+alter @vsig_yp1[dc] = $level
+alter @vsig_yp2[dc] = $level
+alter @vsig_yn1[dc] = $level
+alter @vsig_yn2[dc] = $level
+op
+let x_dc = v(x)
+echo "case every_y_at_vydc x_dc $&x_dc"
+foreach input yp1 yp2 yn1 yn2
+  alter @vsig_{$input}[acmag] = 1
+  ac lin 1 1k 1k
+  let ratio = v(x) / v({$input})
+  let plus = mag(ratio - 1)
+  let minus = mag(ratio + 1)
+  let error = 100 * (plus * (plus lt minus) + minus * (plus ge minus))
+  echo "input $input error_pct $&error"
+  set errors = ( $errors $&error )
+  alter @vsig_{$input}[acmag] = 0
+end
+
+* yp1 at vydc
+alter @vsig_yp1[dc] = $level
+alter @vsig_yp2[dc] = $middle
+alter @vsig_yn1[dc] = $middle
+alter @vsig_yn2[dc] = $middle
+op
+let x_dc = v(x)
+echo "case yp1_at_vydc x_dc $&x_dc"
+foreach input yp1 yp2 yn1 yn2
+  alter @vsig_{$input}[acmag] = 1
+  ac lin 1 1k 1k
+  let ratio = v(x) / v({$input})
+  let plus = mag(ratio - 1)
+  let minus = mag(ratio + 1)
+  let error = 100 * (plus * (plus lt minus) + minus * (plus ge minus))
+  echo "input $input error_pct $&error"
+  set errors = ( $errors $&error )
+  alter @vsig_{$input}[acmag] = 0
+end
+
+* yn1 at vydc
+alter @vsig_yp1[dc] = $middle
+alter @vsig_yp2[dc] = $middle
+alter @vsig_yn1[dc] = $level
+alter @vsig_yn2[dc] = $middle
+op
+let x_dc = v(x)
+echo "case yn1_at_vydc x_dc $&x_dc"
+foreach input yp1 yp2 yn1 yn2
+  alter @vsig_{$input}[acmag] = 1
+  ac lin 1 1k 1k
+  let ratio = v(x) / v({$input})
+  let plus = mag(ratio - 1)
+  let minus = mag(ratio + 1)
+  let error = 100 * (plus * (plus lt minus) + minus * (plus ge minus))
+  echo "input $input error_pct $&error"
+  set errors = ( $errors $&error )
+  alter @vsig_{$input}[acmag] = 0
+end
+
+compose error_list values $errors
+let err_pct = vecmax(error_list)
 print err_pct
-
-* magnitude alone, for reference
-print err_mag_pct
 .endc
 
-* ---------------------------------------------------------------- supplies and bias
-vsupply  vdd 0   {vdd}
-vmid     vcm 0   {vdd/2}
-ibias    ib  0   1u
-
-* vbg from a replica pair device at 1 uA with source and well at vcm
-xrep1 vbg vbg vcm vcm sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=0.725 as=1.0875 pd=5.29 ps=7.935
-xrep2 vbg vbg vcm vcm sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=0.725 as=1.0875 pd=5.29 ps=7.935
-xrep3 vbg vbg vcm vcm sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=0.725 as=1.0875 pd=5.29 ps=7.935
-xrep4 vbg vbg vcm vcm sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=0.725 as=1.0875 pd=5.29 ps=7.935
-irep     vbg 0   1u
-
-* ---------------------------------------------------------------- inputs
-vsig_yp1 yp1s 0  dc {vydc} ac 1
-vsig_yp2 yp2s 0  dc {vydc} ac 0
-vsig_yn1 yn1s 0  dc {vydc} ac 0
-vsig_yn2 yn2s 0  dc {vydc} ac 0
-rsrc_yp1 yp1s yp1 10k
-rsrc_yp2 yp2s yp2 10k
-rsrc_yn1 yn1s yn1 10k
-rsrc_yn2 yn2s yn2 10k
-
-* ---------------------------------------------------------------- device and load
-xdut yp1 yp2 yn1 yn2 x x d1 d1 ib vbg vcm 0 vdd 0 ddcc
-
-* 0.5 pF output load and the CB of the next cell, its well taken as AC ground
-xcload x   0   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcnext vcm x   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-
+.include ddcc_fixture.sp
 .end

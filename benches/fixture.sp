@@ -6,8 +6,17 @@
 
 .func bit(code, k) = floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))
 
+* ------------------------------------------------------------ power-up
+* A bench that starts from a supply ramp sets these after its include, the
+* later .param being the one that counts. The defaults hold every source
+* steady from time zero.
+.param supply_start   = 1
+.param supply_ramp    = 1n
+.param settle_level   = 0
+.param settle_release = 1
+
 * ------------------------------------------------------------ supply
-vsupply vdd_source 0 {vdd}
+vsupply vdd_source 0 dc {vdd} pwl(0 {vdd * supply_start} {supply_ramp} {vdd})
 rsupply vdd_source vdd 1
 
 * ------------------------------------------------------------ reference
@@ -16,7 +25,7 @@ iref vdd iref 100n
 
 * ------------------------------------------------------------ sensor
 * Thevenin source at half supply, 10 kOhm series, 20 pF shunt to ground
-vsrc_dc vsrc_dc 0 {vdd / 2}
+vsrc_dc vsrc_dc 0 dc {vdd / 2} pwl(0 {vdd / 2 * supply_start} {supply_ramp} {vdd / 2})
 rsensor vsig    vin 10k
 csensor vin     0   20p
 
@@ -47,8 +56,10 @@ rq4 q4_drive q4 1k
 rq5 q5_drive q5 1k
 
 * ------------------------------------------------------------ settle pin
-* released (low) for the whole run; the recovery bench drives its own
-vsettle settle_drive 0 0
+* Low throughout by default. With settle_level = 1 it follows the supply
+* ramp, stays high until settle_release and falls in 1 us.
+vsettle settle_drive 0 dc 0 pwl(0 0 {supply_ramp} {vdd * settle_level}
++ {settle_release} {vdd * settle_level} {settle_release + 1u} 0)
 rsettle settle_drive settle 1k
 
 * ------------------------------------------------------------ filter and loads

@@ -393,6 +393,43 @@ def check_operating_point(folder):
         raise MeasureError("the operating point failed and ngspice fell back to a transient one")
 
 
+RECOVERY_DELAY = 10e-3
+RECOVERY_NODES = ("v(lp)", "v(bp)", "v(hp)", "v(notch)", "v(xdut.a)", "v(xdut.r)")
+
+
+def bench_recovery(folder):
+    """Filter nodes and LP gain 10 ms after the settle pin falls.
+
+    The window is the two periods of the 1 kHz input that start 10 ms after
+    settle falls through half of its high level. A node's offset is its mean
+    over the window less that of vcm.
+    """
+    table = read_table(folder / "recovery.txt")
+    time = column(table, "time")
+    settle = column(table, "v(settle)")
+    high = settle.max()
+    if high <= 0:
+        raise MeasureError("the settle pin never rises")
+    first_high = np.flatnonzero(settle > high / 2)[0]
+    low_after = np.flatnonzero(settle[first_high:] < high / 2)
+    if low_after.size == 0:
+        raise MeasureError("the settle pin is never released")
+    release = time[first_high + low_after[0]]
+    start = release + RECOVERY_DELAY
+    stop = start + 2e-3
+    if time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the transient ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    inside = (time >= start) & (time <= stop)
+    vcm = column(table, "v(vcm)")[inside].mean()
+    offsets = [column(table, name)[inside].mean() - vcm for name in RECOVERY_NODES]
+    keep = time <= stop
+    lp = column(table, "v(lp)") - column(table, "v(vcm)")
+    source = column(table, "v(vsig)") - column(table, "v(vsrc_dc)")
+    figures = spectrum_figures(time[keep], lp[keep], 1e3, periods=2, reference=source[keep])
+    return {"node_offset_mv": 1e3 * abs(worst(offsets)), "lp_gain_db": figures["gain_db"],
+            "release_ms": 1e3 * release}
+
+
 def bench_op_only(folder):
     """Benches that print their own figures and need only the operating-point check."""
     return {}
@@ -400,7 +437,8 @@ def bench_op_only(folder):
 
 BENCHES = {"op": bench_op_only, "resp": bench_resp, "tune": bench_tune, "qstep": bench_qstep, "qmatch": bench_qmatch,
            "loop": bench_loop, "thd": bench_thd, "well": bench_well,
-           "noise": bench_noise, "qhigh": bench_qmatch, "bpthd": bench_bpthd}
+           "noise": bench_noise, "qhigh": bench_qmatch, "bpthd": bench_bpthd,
+           "recovery": bench_recovery}
 
 
 def main(arguments):

@@ -487,3 +487,49 @@ def test_operating_point_check(tmp_path, log, passes):
 def test_operating_point_check_needs_a_log(tmp_path):
     with pytest.raises(MeasureError):
         measure.check_operating_point(tmp_path)
+
+
+# ---------------------------------------------------------------- recovery
+def write_recovery(folder, release=1.1e-3, end=13.1e-3, lp_gain=1.0, offsets=None):
+    offsets = offsets or {}
+    time = np.arange(0, end + 1e-9, 5e-6)
+    source = 0.075 * np.sin(2 * np.pi * 1e3 * time)
+    settle = np.where((time > 0.1e-3) & (time < release), 1.6, 0.0)
+    columns = {"v(lp)": 0.8 + lp_gain * source, "v(bp)": 0.8 * np.ones_like(time),
+               "v(hp)": 0.8 * np.ones_like(time), "v(notch)": 0.8 + source,
+               "v(xdut.a)": 0.8 * np.ones_like(time), "v(xdut.r)": 0.8 * np.ones_like(time),
+               "v(vcm)": 0.8 * np.ones_like(time), "v(vsig)": 0.8 + source,
+               "v(vsrc_dc)": 0.8 * np.ones_like(time), "v(settle)": settle}
+    for name, offset in offsets.items():
+        columns[name] = columns[name] + offset
+    names = ["time"] + list(columns)
+    rows = np.column_stack([time] + [columns[name] for name in columns])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    (folder / "recovery.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_recovery_known(tmp_path):
+    write_recovery(tmp_path, lp_gain=0.5, offsets={"v(bp)": -0.12, "v(xdut.r)": 0.05})
+    figures = measure.bench_recovery(tmp_path)
+    assert figures["node_offset_mv"] == pytest.approx(120, abs=0.5)
+    assert figures["lp_gain_db"] == pytest.approx(-6.02, abs=0.05)
+    assert figures["release_ms"] == pytest.approx(1.1, abs=0.01)
+
+
+def test_recovery_takes_the_worst_node_in_both_orders(tmp_path):
+    write_recovery(tmp_path, offsets={"v(bp)": -0.2, "v(hp)": 0.1})
+    assert measure.bench_recovery(tmp_path)["node_offset_mv"] == pytest.approx(200, abs=0.5)
+    write_recovery(tmp_path, offsets={"v(bp)": 0.1, "v(hp)": -0.2})
+    assert measure.bench_recovery(tmp_path)["node_offset_mv"] == pytest.approx(200, abs=0.5)
+
+
+def test_recovery_refuses_a_pin_never_released(tmp_path):
+    write_recovery(tmp_path, release=20e-3)
+    with pytest.raises(MeasureError, match="never released"):
+        measure.bench_recovery(tmp_path)
+
+
+def test_recovery_refuses_a_short_transient(tmp_path):
+    write_recovery(tmp_path, end=10e-3)
+    with pytest.raises(MeasureError, match="ends at"):
+        measure.bench_recovery(tmp_path)

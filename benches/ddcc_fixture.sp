@@ -1,0 +1,35 @@
+* ----------------------------------------------------------------------------
+* ddcc_fixture.sp  one DDCC with its bias, sources and next stage
+* ----------------------------------------------------------------------------
+* Included by the DDCC block benches after they set vydc.
+
+* ---------------------------------------------------------------- supplies and bias
+vsupply  vdd 0   {vdd}
+vmid     vcm 0   {vdd/2}
+ibias    ib  0   1u
+
+* vbg from a replica pair device at 1 uA with source and well at vcm
+xrep1 vbg vbg vcm vcm sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=0.725 as=1.0875 pd=5.29 ps=7.935
+xrep2 vbg vbg vcm vcm sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=0.725 as=1.0875 pd=5.29 ps=7.935
+xrep3 vbg vbg vcm vcm sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=0.725 as=1.0875 pd=5.29 ps=7.935
+xrep4 vbg vbg vcm vcm sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=0.725 as=1.0875 pd=5.29 ps=7.935
+irep     vbg 0   1u
+
+* ---------------------------------------------------------------- inputs
+vsig_yp1 yp1s 0  dc {vydc} ac 0
+vsig_yp2 yp2s 0  dc {vydc} ac 0
+vsig_yn1 yn1s 0  dc {vydc} ac 0
+vsig_yn2 yn2s 0  dc {vydc} ac 0
+rsrc_yp1 yp1s yp1 10k
+rsrc_yp2 yp2s yp2 10k
+rsrc_yn1 yn1s yn1 10k
+rsrc_yn2 yn2s yn2 10k
+
+* ---------------------------------------------------------------- device and load
+xdut yp1 yp2 yn1 yn2 x x d1 d1 ib vbg vcm 0 vdd 0 ddcc
+
+* 0.5 pF output load and the next stage, a TA at the bias of the top f0 code
+* (64 units of 5.26 nA), its outputs returned to vss as in the biquad
+xcload x   0   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xload  x   vcm 0 0 iset_load vdd 0 ta
+iload  iset_load 0 337n

@@ -2,12 +2,12 @@
 
 ## 1. Cause
 
-At 85 C the two wells of U1 are held by their junctions, which carry pA. The shot noise of every source and drain junction in those wells, 2 q I coth(V / 2 n U_T) from the operating point, reaches lp through the well transimpedance. At fast_hot it gives about 172 uVrms a well, 243 uVrms for both, against 256 uVrms from .noise for the rest of the circuit. The total of 353 uVrms misses the 300 uVrms limit. At typical the shot term is 11 uVrms and the total is 207 uVrms.
+At 85 C the two wells of U1 are held by their junctions, which carry pA. The shot noise of every source and drain junction in those wells, 2 q I coth(V / 2 n U_T) from the operating point, reaches lp through the well transimpedance, which goes as 1 / CB. With CB = 0.5 pF it gave about 173 uVrms a well, 245 uVrms for both, against 256 uVrms from .noise for the rest of the circuit (113 uVrms of that the shot noise of the two n-well diodes). The total of 354 uVrms missed the 300 uVrms limit.
 
 ## 2. Fix
 
-None yet. The term falls with a larger CB (the transimpedance of a well scales as 1 / CB) or with less junction current in the wells (smaller pseudo-resistor junctions, or holding the wells nearer their input mean when hot). Either changes the DDCC input network, so the row stays in signoff/pending.
+CB is 1.0 pF. The noise bench at fast_hot, with CB changed in a copy of the first circuit, gave 261 uVrms (229 from .noise, 124 of shot noise). CB of 1.25 pF gave 245 uVrms but moved f0 by 4.1 % between Q 0.707 and 2 at slow_cold, against 3.3 % at 1.0 pF, because two CB load node r.
 
 ## 3. Run
 
-The noise bench at typical, slow_cold and fast_hot through signoff sim, with the shot term printed per well.
+`signoff sim signoff/biquad.toml noise --corner fast_hot` and `signoff sim signoff/biquad.toml qstep --corner slow_cold` in copies of commit 0972cb2 with CB of 0.5, 1.0 and 1.25 pF.
