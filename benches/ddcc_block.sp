@@ -16,14 +16,14 @@ let vcm_dc = v(vcm)
 set vcm_value = "$&vcm_dc"
 let x_offset_mv  = 1000*(v(x) - v(vcm))
 let s_v          = v(xdut.s)
-let wella_v      = v(xdut.wella)
-let wellb_v      = v(xdut.wellb)
+let wella_v      = v(wella)
+let wellb_v      = v(wellb)
 let d1_v         = v(xdut.d1)
 let d2_v         = v(xdut.d2)
 let gp_v         = v(xdut.gp)
 let vbg_v        = v(vbg)
-let vsw_fwd_a_v  = v(xdut.s) - v(xdut.wella)
-let vsw_fwd_b_v  = v(xdut.s) - v(xdut.wellb)
+let vsw_fwd_a_v  = v(xdut.s) - v(wella)
+let vsw_fwd_b_v  = v(xdut.s) - v(wellb)
 let vsw_fwd_v    = (vsw_fwd_a_v + vsw_fwd_b_v + abs(vsw_fwd_a_v - vsw_fwd_b_v))/2
 print x_offset_mv s_v wella_v wellb_v d1_v d2_v gp_v vbg_v
 print vsw_fwd_a_v vsw_fwd_b_v vsw_fwd_v
@@ -51,7 +51,7 @@ print bw_mhz
 * ---------------------------------------------------------------- RMOS
 * yp1 branch in place, from the real part of its admittance at 1 uHz
 ac lin 1 1u 1u
-let rmos_ohm = 1/real(-i(vsig_yp1)/(v(yp1) - v(xdut.wella)))
+let rmos_ohm = 1/real(-i(vsig_yp1)/(v(yp1) - v(wella)))
 let rmos_gohm = rmos_ohm/1e9
 print rmos_gohm
 
@@ -97,13 +97,17 @@ irep     vbg  0   1u
 * ---------------------------------------------------------------- follower under test
 vsig_yp1 yp1s 0   dc {vdd/2} ac 1 sin({vdd/2} 0 1k)
 rsrc_yp1 yp1s yp1 10k
-xdut yp1 vcm vcm vcm x x d1 d1 ib vbg vcm 0 vdd 0 ddcc
+xdut yp1 vcm vcm vcm x x d1 d1 wella wellb ib vbg vcm 0 vdd 0 ddcc
+dwa 0 wella sky130_fd_pr__model__parasitic__diode_ps2nw area=160 pj=60 off
+dwb 0 wellb sky130_fd_pr__model__parasitic__diode_ps2nw area=160 pj=60 off
 xcload x   0   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcnext vcm x   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * ---------------------------------------------------------------- loop break
 vsig_yn2 ynl2 0   dc {vdd/2} ac 1
-xloop vcm vcm ynl1 ynl2 xl xl d1l d1l ibl vbg vcm 0 vddl 0 ddcc
+xloop vcm vcm ynl1 ynl2 xl xl d1l d1l wellal wellbl ibl vbg vcm 0 vddl 0 ddcc
+dwal 0 wellal sky130_fd_pr__model__parasitic__diode_ps2nw area=160 pj=60 off
+dwbl 0 wellbl sky130_fd_pr__model__parasitic__diode_ps2nw area=160 pj=60 off
 xcloadl xl  0  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcnextl vcm xl sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 ebuffer xbuf  0  xl 0 1

@@ -26,10 +26,10 @@ rsrc_yn1 yn1s yn1 10k
 rsrc_yn2 yn2s yn2 10k
 
 * ---------------------------------------------------------------- device and load
-xdut yp1 yp2 yn1 yn2 x x d1 d1 ib vbg vcm 0 vdd 0 ddcc
+* The whole DDCCTA, its TA reading x as TA1 reads hp in the biquad, at the
+* bias of the top f0 code (64 units of 5.26 nA), both outputs to vss
+xdut yp1 yp2 yn1 yn2 x x vcm 0 0 ib iset_load vbg vcm 0 vdd 0 ddccta
+iload iset_load 0 337n
 
-* 0.5 pF output load and the next stage, a TA at the bias of the top f0 code
-* (64 units of 5.26 nA), its outputs returned to vss as in the biquad
+* 0.5 pF output pin load
 xcload x   0   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xload  x   vcm 0 0 iset_load vdd 0 ta
-iload  iset_load 0 337n

@@ -75,11 +75,11 @@ cnotch notch 0 0.5p
 * guesses lie near the typical solution.
 .nodeset v(lp)={vdd/2} v(bp)={vdd/2} v(hp)={vdd/2} v(notch)={vdd/2}
 + v(xdut.a)={vdd/2} v(xdut.r)={vdd/2}
-.nodeset v(xdut.xu1.xddcc.wella)={vdd/2} v(xdut.xu1.xddcc.wellb)={vdd/2}
-+ v(xdut.xu2.xddcc.wella)={vdd/2} v(xdut.xu2.xddcc.wellb)={vdd/2}
-+ v(xdut.xu3.xddcc.wella)={vdd/2} v(xdut.xu3.xddcc.wellb)={vdd/2}
-.nodeset v(xdut.xu1.xddcc.s)={vdd/2} v(xdut.xu1.xddcc.d1)=0.48 v(xdut.xu1.xddcc.d2)=0.48 v(xdut.xu1.xddcc.gp)={vdd-0.57}
-+ v(xdut.xu2.xddcc.s)={vdd/2} v(xdut.xu2.xddcc.d1)=0.48 v(xdut.xu2.xddcc.d2)=0.48 v(xdut.xu2.xddcc.gp)={vdd-0.57}
-+ v(xdut.xu3.xddcc.s)={vdd/2} v(xdut.xu3.xddcc.d1)=0.48 v(xdut.xu3.xddcc.d2)=0.48 v(xdut.xu3.xddcc.gp)={vdd-0.57}
+.nodeset v(xdut.xu1.wella)={vdd/2} v(xdut.xu1.wellb)={vdd/2}
++ v(xdut.xu2.wella)={vdd/2} v(xdut.xu2.wellb)={vdd/2}
++ v(xdut.xu3.wella)={vdd/2} v(xdut.xu3.wellb)={vdd/2}
+.nodeset v(xdut.xu1.xddcc.s)={vdd/2} v(xdut.xu1.d1)=0.48 v(xdut.xu1.xddcc.d2)=0.48 v(xdut.xu1.xddcc.gp)={vdd-0.57}
++ v(xdut.xu2.xddcc.s)={vdd/2} v(xdut.xu2.d1)=0.48 v(xdut.xu2.xddcc.d2)=0.48 v(xdut.xu2.xddcc.gp)={vdd-0.57}
++ v(xdut.xu3.xddcc.s)={vdd/2} v(xdut.xu3.d1)=0.48 v(xdut.xu3.xddcc.d2)=0.48 v(xdut.xu3.xddcc.gp)={vdd-0.57}
 .nodeset v(xdut.xu1.xddcc.gr)={vdd-1.1} v(xdut.xu2.xddcc.gr)={vdd-1.1} v(xdut.xu3.xddcc.gr)={vdd-1.1}
 + v(xdut.xu1.xddcc.settleb)={vdd} v(xdut.xu2.xddcc.settleb)={vdd} v(xdut.xu3.xddcc.settleb)={vdd}

@@ -18,7 +18,10 @@ vsig vsig vsrc_dc dc 0 ac 0
 chold xdut.a vcm 1
 
 .subckt ddccta yp1 yp2 yn1 yn2 x tp tn op on ib iset vbg vcm settle vdd vss
-xddcc  yp1 yp2 yn1 yn2 x xs d1 d1 ib vbg vcm settle vdd vss ddcc
+xddcc  yp1 yp2 yn1 yn2 x xs d1 d1 wella wellb ib vbg vcm settle vdd vss ddcc
+dwa    vss wella sky130_fd_pr__model__parasitic__diode_ps2nw area=160  pj=60  off
+dwb    vss wellb sky130_fd_pr__model__parasitic__diode_ps2nw area=160  pj=60  off
+dwta   vss vdd   sky130_fd_pr__model__parasitic__diode_ps2nw area=6500 pj=330 off
 vprobe x xs dc 0 ac 0
 iprobe 0   x dc 0 ac 0
 xta    tp tn op on iset vdd vss ta

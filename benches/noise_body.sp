@@ -11,12 +11,12 @@ vsig vsig vsrc_dc dc 0 ac 1
 .include ../cells/biquad.spice
 
 * ------------------------------------------------------------ well injection
-iu1a 0 xdut.xu1.xddcc.wella dc 0 ac 0
-iu1b 0 xdut.xu1.xddcc.wellb dc 0 ac 0
-iu2a 0 xdut.xu2.xddcc.wella dc 0 ac 0
-iu2b 0 xdut.xu2.xddcc.wellb dc 0 ac 0
-iu3a 0 xdut.xu3.xddcc.wella dc 0 ac 0
-iu3b 0 xdut.xu3.xddcc.wellb dc 0 ac 0
+iu1a 0 xdut.xu1.wella dc 0 ac 0
+iu1b 0 xdut.xu1.wellb dc 0 ac 0
+iu2a 0 xdut.xu2.wella dc 0 ac 0
+iu2b 0 xdut.xu2.wellb dc 0 ac 0
+iu3a 0 xdut.xu3.wella dc 0 ac 0
+iu3b 0 xdut.xu3.wellb dc 0 ac 0
 
 .control
 set num_threads=1

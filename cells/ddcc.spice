@@ -3,10 +3,11 @@
 * multiple-input bulk-driven DDCC with class-AB output
 * ----------------------------------------------------------------
 
-.subckt ddcc yp1 yp2 yn1 yn2 x xs d1 d1s ib vbg vcm settle vdd vss
+.subckt ddcc yp1 yp2 yn1 yn2 x xs d1 d1s wella wellb ib vbg vcm settle vdd vss
 * xs is the far end of the x branch of well B and d1s the gate of the FVF
 * shunt. The level above ties xs to x and d1s to d1, and a loop bench opens
-* the x loop and the FVF loop there.
+* the x loop and the FVF loop there. The pair wells are brought out because
+* their diodes to the substrate sit one level up, where extraction keeps them.
 
 * ---------------------------------------------------------------- bias
 * PMOS unit W/L = 2/2 at 0.5 uA sits in moderate inversion, so ib stays
@@ -114,14 +115,6 @@ XSB2N yn2   settle  wellb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122
 XSB2P yn2   settleb wellb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSB3N xs    settle  wellb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSB3P xs    settleb wellb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Pair wells of 23 x 7 um (four fingers in a row, the pseudo-resistor
-* strips and the n-tap). The kit sets scale=1e-6, so the diode takes its
-* area in um2 and its perimeter in um. The trailing off keeps signoff from
-* turning the line into a subcircuit call, which this plain model can't
-* serve; it only seeds the first DC guess of a reverse-biased diode.
-DWA   vss wella sky130_fd_pr__model__parasitic__diode_ps2nw area=160 pj=60 off
-DWB   vss wellb sky130_fd_pr__model__parasitic__diode_ps2nw area=160 pj=60 off
 
 * ---------------------------------------------------------------- class-AB output
 * pull-down, three FVF-shunt units (1.5 uA at balance)

@@ -2,6 +2,16 @@
 * ddccta.spice  DDCC followed by its transconductor
 * ----------------------------------------------------------------------------
 .subckt ddccta yp1 yp2 yn1 yn2 x tp tn op on ib iset vbg vcm settle vdd vss
-xddcc yp1 yp2 yn1 yn2 x x d1 d1 ib vbg vcm settle vdd vss ddcc
+xddcc yp1 yp2 yn1 yn2 x x d1 d1 wella wellb ib vbg vcm settle vdd vss ddcc
 xta   tp tn op on iset vdd vss ta
+
+* n-well diodes, which Magic's extraction does not give
+* The pair wells are 23 x 7 um (four fingers in a row, the pseudo-resistor
+* strips and the n-tap), and the TA's one well at vdd holds every PMOS in
+* about 6500 um2 with 330 um of edge. The kit sets scale=1e-6, so area is in
+* um2 and pj in um. The trailing off keeps signoff from turning the line into
+* a subcircuit call; it only seeds the first DC guess.
+dwa   vss wella sky130_fd_pr__model__parasitic__diode_ps2nw area=160  pj=60  off
+dwb   vss wellb sky130_fd_pr__model__parasitic__diode_ps2nw area=160  pj=60  off
+dwta  vss vdd   sky130_fd_pr__model__parasitic__diode_ps2nw area=6500 pj=330 off
 .ends ddccta

@@ -130,12 +130,6 @@ XMQ1T   on              pgate_on  on_source1_mid  vdd  sky130_fd_pr__pfet_01v8  
 XMQ2B   on_source2_mid  pgate_on  vdd             vdd  sky130_fd_pr__pfet_01v8      w=60   l=2.9   ad=17.4   as=17.4   pd=120.6   ps=120.6
 XMQ2T   on              pgate_on  on_source2_mid  vdd  sky130_fd_pr__pfet_01v8      w=60   l=0.4   ad=17.4   as=17.4   pd=120.6   ps=120.6
 
-* ---------------------------------------------------------------- n-well
-* One well at vdd holds every PMOS, about 6500 um2 with 330 um of edge. Units
-* are um2 and um because the kit sets scale, and the trailing off keeps signoff
-* from reading the model name as a subcircuit.
-DWELL  vss  vdd  sky130_fd_pr__model__parasitic__diode_ps2nw  area=6500  pj=330  off
-
 * ---------------------------------------------------------------- wire estimates
 CWSP   source_p  vss  3f
 CWSN   source_n  vss  3f
