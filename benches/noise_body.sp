@@ -2,9 +2,9 @@
 * noise_body.sp  LP noise deck after the codes are set
 * ----------------------------------------------------------------------------
 * BSIM4 gives the source and drain junctions no shot noise, so the junction
-* currents of every device in the six pair wells are read at the operating
-* point, and the transimpedance from each well to lp is taken with a 1 A AC
-* current injected into it. The post script adds each junction's shot noise.
+* current of each of the six pair wells is read at the operating point, and
+* the transimpedance from each well to lp is taken with a 1 A AC current
+* injected into it. The post script adds the shot noise of those junctions.
 vsig vsig vsrc_dc dc 0 ac 1
 .include fixture.sp
 .include ../cells/ddccta.spice
@@ -29,41 +29,17 @@ echo "measured operating point"
 op
 
 * ------------------------------------------------------------ junction currents
-* one table a well, a row a junction: current and its junction voltage
+* At DC the forward source and pseudo-resistor junctions of a well carry what
+* its n-well diode leaks, so each well's table holds that diode current at
+* the source-to-well bias, the smallest forward bias of the well. The diodes
+* sit in the DDCCTA wrapper and the sources are named nets, so the same lines
+* read an extracted cell.
 foreach cell u1 u2 u3
-  echo "current voltage" > noise_junctions_{$cell}a.txt
-  echo "current voltage" > noise_junctions_{$cell}b.txt
-  foreach device xm2a xm2b xm2c xm2d
-    let ibs = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8_lvt[ibs]
-    let ibd = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8_lvt[ibd]
-    let vbs = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8_lvt[vbs]
-    let vbd = vbs - @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]
-    echo "$&ibs $&vbs" >> noise_junctions_{$cell}a.txt
-    echo "$&ibd $&vbd" >> noise_junctions_{$cell}a.txt
-  end
-  foreach device xm1a xm1b xm1c xm1d
-    let ibs = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8_lvt[ibs]
-    let ibd = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8_lvt[ibd]
-    let vbs = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8_lvt[vbs]
-    let vbd = vbs - @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]
-    echo "$&ibs $&vbs" >> noise_junctions_{$cell}b.txt
-    echo "$&ibd $&vbd" >> noise_junctions_{$cell}b.txt
-  end
-  foreach device xra1p xra1q xra2p xra2q xra3p xra3q
-    let ibs = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[ibs]
-    let ibd = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[ibd]
-    let vbs = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[vbs]
-    let vbd = vbs - @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[vds]
-    echo "$&ibs $&vbs" >> noise_junctions_{$cell}a.txt
-    echo "$&ibd $&vbd" >> noise_junctions_{$cell}a.txt
-  end
-  foreach device xrb1p xrb1q xrb2p xrb2q xrb3p xrb3q
-    let ibs = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[ibs]
-    let ibd = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[ibd]
-    let vbs = @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[vbs]
-    let vbd = vbs - @m.xdut.x{$cell}.xddcc.{$device}.msky130_fd_pr__pfet_01v8[vds]
-    echo "$&ibs $&vbs" >> noise_junctions_{$cell}b.txt
-    echo "$&ibd $&vbd" >> noise_junctions_{$cell}b.txt
+  foreach well a b
+    let current = @d.xdut.x{$cell}.dw{$well}[id]
+    let bias = v(xdut.x{$cell}.xddcc.s) - v(xdut.x{$cell}.well{$well})
+    echo "current voltage" > noise_junctions_{$cell}{$well}.txt
+    echo "$&current $&bias" >> noise_junctions_{$cell}{$well}.txt
   end
 end
 

@@ -95,26 +95,21 @@ XRB2Q wellb yn2   yn2   wellb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.
 XRB3P xs    wellb wellb wellb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0588 as=0.1218 pd=0.7  ps=1.42
 XRB3Q wellb xs    xs    wellb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
 
-* Settle switches, one low-Vt transmission gate across each pseudo-resistor.
-* While settle is high every well sits at the mean of its three inputs
-* through equal switches, with the x loop closed, so the wells keep the right
-* charge when it falls. Signals stay near mid-supply, so both halves of an
-* open gate are off by 0.8 V or more and add only fA of junction leakage to
-* the wells at 85 C.
-XSIN  settleb settle vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSIP  settleb settle vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
-XSA1N yp1   settle  wella vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSA1P yp1   settleb wella vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSA2N yp2   settle  wella vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSA2P yp2   settleb wella vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSA3N vcm   settle  wella vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSA3P vcm   settleb wella vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSB1N yn1   settle  wellb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSB1P yn1   settleb wellb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSB2N yn2   settle  wellb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSB2P yn2   settleb wellb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSB3N xs    settle  wellb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSB3P xs    settleb wellb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Settle switches, one low-Vt PMOS across each pseudo-resistor, in the pair
+* well with its bulk on the well. While settle is high every well sits at the
+* mean of its three inputs through equal switches, with the x loop closed, so
+* the wells keep the right charge when it falls. The inputs sit near
+* mid-supply, so each switch has 0.8 V of V_SG when on and is 0.7 V past off
+* when open. An NMOS half would put an n+ diffusion on the well, which leaks
+* 0.3 pA to the substrate at 85 C, a fifth of the well diode.
+XSIN  settleb settle vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSIP  settleb settle vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSA1  yp1     settleb wella wella sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSA2  yp2     settleb wella wella sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSA3  vcm     settleb wella wella sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB1  yn1     settleb wellb wellb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB2  yn2     settleb wellb wellb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB3  xs      settleb wellb wellb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- class-AB output
 * pull-down, three FVF-shunt units (1.5 uA at balance)

@@ -211,3 +211,130 @@ was checked against the circuit as built.
    f0 codes and all 64 Q codes and checks every current ratio (project rows
    bank_f_ratio and bank_q_ratio). Feeding the measured ratios to the model
    waits for the model (signoff/pending, model_bench).
+
+4. Review of the first circuit on transistors and of its repair plan
+=====================================================================
+
+The first whole circuit on transistors was read as a design review, with
+its clean-clone sign-off run and a few runs at the crossings (R1 to R10),
+and the plan for its repair and for the layout was read once more before any
+work began (P1 to P5). Table 4 lists each finding with what was done and the
+test or run that covers it. No limit was eased.
+
+.. list-table:: Table 4. Findings on the first circuit and the repair plan
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - LP noise 354 uVrms at fast_hot, 245 uVrms of it shot noise of the
+       junctions in the two wells of U1.
+     - serious
+     - CB from 0.5 pF to 1.0 pF (the amendment of the input network,
+       section 3).
+     - row noise_lp at every corner; noise at q = 47 printed (row
+       noise_lp_q2).
+   * - R2
+     - The pull-up gate hung on a cut-off pseudo-resistor; a 1e-15 S shunt
+       moved it by 160 mV.
+     - serious
+     - gp held at the ib diode through a weak-inversion PMOS set by a
+       replica diode (amendment, section 4); no bench shunt.
+     - project row gp_leakage (gpbias bench) at every corner.
+   * - R3
+     - Every biquad bench fell back to a transient operating point at three
+       crossings.
+     - serious
+     - gp on a conducting path, nodesets on the new nodes, no shunt.
+     - crossings table (the crossings document), make target crossings.
+   * - R4
+     - DDCC x offset sigma 71 mV; one sample put a node 782 mV off vcm at
+       f = 0, q = 0.
+     - serious
+     - None found within the input network: the junctions are part of the
+       DC path of the wells (amendment, section 1). Listed with its best
+       figure.
+     - project rows ddcc_x_offset (10 samples, typical and fast_hot) and
+       low_code_nodes.
+   * - R5
+     - The loop bench held node a to vcm, which closed a loop through the
+       vcm buffer; the crossing was read modulo 360 deg.
+     - serious
+     - Node a held to vss; the margin code refuses a phase that leads by
+       more than 90 deg.
+     - pytest on a known unstable return ratio; row ddcc_phase_margin.
+   * - R6
+     - The FVF loop, the vcm buffer and the vbg loop had no margin in CI;
+       the vcm buffer lifted hp and notch by 6.8 dB near 200 kHz.
+     - serious
+     - Sense ports on the FVF shunt gate, the vcm buffer input and the
+       replica gate; vcm buffer mended.
+     - locked row local_loop_phase_margin; project rows on the hp and notch
+       peak and the lp attenuation above the band.
+   * - R7
+     - ddcc_gain held x at vcm and lacked x's real load; TA1's unused on
+       output loaded hp.
+     - serious
+     - Three DC cases (every y, yp1 alone, yn1 alone at vydc), the whole
+       DDCCTA with its TA at the top f0 code as load, the operating-point
+       post; unused TA outputs to vss.
+     - row ddcc_gain (and ddcc_gain_drawn once drawn).
+   * - R8
+     - Well charge set during a cold power-up would hold for hours; never
+       simulated.
+     - serious
+     - Settle pin with transmission gates across the pseudo-resistors
+       (amendment, section 5).
+     - project rows recovery_nodes and recovery_lp_gain (recovery bench,
+       slow_cold).
+   * - R9
+     - Figures quoted from another commit; replica drain at half the FVF
+       density; vbg 60 mV at slow_cold.
+     - minor
+     - Figures in the documents name their run. The replica drain and vbg
+       are unchanged and stated in the datasheet.
+     - datasheet.
+   * - R10
+     - f0 falls from 10.14 kHz at 27 C to 9.19 kHz at 85 C with a constant
+       iref.
+     - minor
+     - Stated in the datasheet with the PTAT alternative; no change.
+     - datasheet curve of f0 against temperature (later work).
+   * - P1
+     - At 85 C the junctions outweigh the pseudo-resistors and x's DC
+       weight falls; even linear resistors give 22 mV of x offset sigma.
+     - serious
+     - Amendment in hand numbers, reviewed as in section 5.
+     - project row ddcc_x_offset.
+   * - P2
+     - At -40 C gmin outweighs the pseudo-resistors, so ddcc_gain is judged
+       at a gmin-set bias; ddcc_gain had no post.
+     - serious
+     - ddcc_gain has the operating-point post. A lower gmin (1e-18 and
+       1e-21 S) did not converge. The settle-held start and transient
+       measurement is not built yet and stays listed.
+     - row ddcc_gain; open item ddcc_gain_cold_dc.
+   * - P3
+     - Magic extracts no n-well diode and renumbers devices, so the shot
+       term would vanish after extraction.
+     - serious
+     - Well diodes in the DDCCTA wrapper on well ports of the ddcc; the
+       shot term is taken from the wrapper diode current and named nets.
+     - noise bench; the comparison of schematic and extraction waits for
+       the extraction in the biquad (open item).
+   * - P4
+     - Drawing before the repair would redraw the bias, sinks and TA
+       outputs; the settle pin was left open.
+     - serious
+     - Sizes frozen with the settle pin before any device was drawn.
+     - crossings table; layout of the DDCCTA.
+   * - P5
+     - The class-AB bias, the pseudo-resistor change and the settle pin
+       change the architecture.
+     - serious
+     - Reviewed as in section 5.
+     - this record.
