@@ -338,3 +338,70 @@ test or run that covers it. No limit was eased.
      - serious
      - Reviewed as in section 5.
      - this record.
+
+5. Review of the amendment of the input network
+===============================================
+
+The amendment of the input network and bias was read by a reviewer who had
+no part in it, with operating-point, noise, loop and settle transients of
+the repaired cells at slow_cold and fast_hot. The reviewer found the charge
+injection of the settle switches, the closed x loop while settle is high,
+the off-state channel current of the switches, the cold well DC and the
+conducting gp path as stated. Table 5 lists the faults found.
+
+.. list-table:: Table 5. Findings on the amendment of the input network
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - The n+ diffusion of each NMOS settle switch leaked 0.295 pA from its
+       well at fast_hot, 0.74 pA net for a well (47 % of the well diode),
+       which the noise post did not count (about 44 uVrms at lp).
+     - serious
+     - PMOS-only switches in the pair wells, bulk on the well; no n+ on a
+       well.
+     - row noise_lp at fast_hot; row well_forward_bias.
+   * - A2
+     - The noise post counted the well-side diffusion of each
+       pseudo-resistor (both terminals on the well), so the shot term read
+       high (173 uVrms a well where about 123 uVrms was right).
+     - minor
+     - The noise bench takes each well's diode current at its
+       source-to-well bias, which survives extraction too.
+     - row noise_lp; pytest of the shot-noise function.
+   * - A3
+     - The MR table gave one of its two stacked devices.
+     - minor
+     - Table corrected: 124 MOhm to 267 MOhm, corner 0.6 kHz to 1.3 kHz.
+     - project row gp_leakage.
+   * - A4
+     - MRD takes 42 nA at slow_cold (sink in triode) and 69 nA at fast_hot,
+       not 7 % at every corner.
+     - minor
+     - Figures stated by corner.
+     - operating points at the three corners.
+   * - A5
+     - At slow_cold a settle switch is near 100 kOhm, so under mismatch the
+       three of a well are unequal and the well settles at an unequally
+       weighted mean.
+     - minor
+     - None yet; the offset arises only where input DC levels differ.
+     - open: a settle-then-release mismatch run.
+   * - A6
+     - Raising settle in operation upsets vcm and every output (vcm
+       0.27 V to 0.86 V at slow_cold for 50 us).
+     - minor
+     - Stated in the amendment and the datasheet: outputs are not valid
+       while settle is high.
+     - recovery bench.
+   * - A7
+     - CB of 1.0 pF puts about 1.6 pF on node r against the 1 pF budget;
+       the f0 shift is 3.5 % by hand.
+     - minor
+     - Budget for node r amended to 1.6 pF; qstep run at the crossings.
+     - row f0_shift_with_q; crossings table.

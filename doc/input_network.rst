@@ -76,7 +76,13 @@ reverse-biased well diode once. For one well at fast_hot this is about
 
     v_x = sqrt(2 q I / f_low) / (2 pi CB) = 173 uVrms at CB = 0.5 pF
 
-for each of the two wells of U1. The wells of U2 and U3 do not reach lp.
+for each of the two wells of U1, as the noise bench of the first circuit
+printed it. That figure also counted the well-side diffusion of each
+pseudo-resistor, whose two terminals are both the well, so it read high (the
+formula with 2 q 4.8 pA gives 132 uVrms). The noise bench now takes, for
+each well, the current of its n-well diode at the source-to-well bias, which
+is what the forward junctions carry at DC. The wells of U2 and U3 do not
+reach lp.
 The table below gives the LP noise at fast_hot from the noise bench against
 CB, with the first circuit otherwise unchanged, and the f0 shift of the
 qstep bench at slow_cold, its worst corner, because CB also loads node r.
@@ -111,7 +117,9 @@ themselves (113 uVrms at 0.5 pF). Of the rest, the three TAs give about
 on CB. CB = 1.0 pF is chosen: it meets the 270 uVrms target with the shot
 noise counted and keeps the f0 shift below 5 % with K = 4. Node r then
 carries two CB in series with their wells (about 1.3 pF) plus about 0.3 pF
-of TA devices. A smaller well would cut the leakage too, but the pair area
+of TA devices, about 1.6 pF against the 1 pF of the first budget. By hand
+the f0 shift is C_r / (2 K C) (1 / Q1^2 - 1 / Q2^2) = 3.5 %, so the budget
+for node r is 1.6 pF and the qstep bench is run at the crossings too. A smaller well would cut the leakage too, but the pair area
 is held by its flicker noise and by the vbg replica.
 
 4. Class-AB bias
@@ -119,46 +127,54 @@ is held by its flicker noise and by the vbg replica.
 
 The pull-up gate gp is driven from d2 through CC1 (0.97 pF), and its DC is
 now held at the ib diode through MR, two stacked 0.9/20 low-Vt PMOS devices
-whose gate comes from a replica diode (MRD, 8/1 low-Vt, about 60 nA from
-ib into a 0.5/80 sink on nb). MR carries no DC current, so gp equals ib and
-the pull-up copies the ib diode exactly. The table below gives MR from the
-operating point of the repaired cell (commit 42bc40a, an operating point
-deck at each corner) and what 10 fA into gp does.
+whose gate comes from a replica diode (MRD, 8/1 low-Vt, fed from ib into a
+0.5/80 sink on nb). MR carries no DC current, so gp equals ib and the
+pull-up copies the ib diode exactly. The table below gives the gp path of
+the two stacked devices, from the operating point of the repaired cell
+(commit 42bc40a, an operating-point deck at each corner), and what 10 fA
+into gp does.
 
 .. list-table:: Pull-up gate path
    :header-rows: 1
 
    * - Corner
-     - MR
+     - MR, both devices
      - high-pass corner with CC1
      - gp shift for 10 fA
+     - MRD current, share of ib
    * - slow_cold
-     - 134 MOhm
-     - 1.2 kHz
-     - 1.3 uV
+     - 267 MOhm
+     - 0.61 kHz
+     - 2.7 uV
+     - 42 nA, 3.8 %
    * - typical
-     - 79 MOhm
-     - 2.1 kHz
-     - 0.8 uV
+     - 159 MOhm
+     - 1.0 kHz
+     - 1.6 uV
+     - 61 nA, 5.7 %
    * - fast_hot
-     - 62 MOhm
-     - 2.6 kHz
-     - 0.6 uV
+     - 124 MOhm
+     - 1.3 kHz
+     - 1.2 uV
+     - 69 nA, 6.1 %
 
-A shift of 1.3 uV moves the pull-up current by well under 0.1 %, against
-the 20 % allowed. MRD adds about 7 % to the ib diode, and every copy of ib
-scales with it. The typical supply current is 25.1 uA (45 uW at 1.8 V), and
-no bench needs a shunt to converge at the three corners.
+A shift of 2.7 uV moves the pull-up current by well under 0.1 %, against
+the 20 % allowed. At slow_cold the four sink devices run in triode (46 mV
+across the top one), which is why MRD takes less there. Every copy of ib
+in the cell scales with the MRD share, by 0.3 % a unit at slow_cold and
+4.7 % at fast_hot. The typical supply current is 25.1 uA (45 uW at 1.8 V),
+and no bench needs a shunt to converge at the three corners.
 
 5. Settle pin
 -------------
 
-Each pseudo-resistor has a low-Vt transmission gate across it, driven by
-the static pin settle and a local inverter. While settle is high every well
-sits at the mean of its three inputs through three equal switches, and the
-x loop of each DDCC stays closed through the switch of its own branch, so
-the charge on each CB is the one that the filter needs. When settle falls
-the wells keep that charge. The pin table is given below.
+Each pseudo-resistor has a low-Vt PMOS switch across it, in the pair well
+with its bulk on the well, driven by the static pin settle through a local
+inverter. While settle is high every well sits at the mean of its three
+inputs through three equal switches, and the x loop of each DDCC stays
+closed through the switch of its own branch, so the charge on each CB is
+the one that the filter needs. When settle falls the wells keep that charge.
+The pin table is given below.
 
 .. list-table:: Settle pin
    :header-rows: 1
@@ -177,10 +193,24 @@ vdd is within its range, so that vcm, vbg and the filter nodes have settled,
 and is then driven low with an ordinary CMOS edge. Settle may be raised
 again at any time to restore the wells, for example after a supply dip.
 
-The signals sit near mid-supply, so both halves of an open gate are off by
-0.8 V or more. A switch adds a 0.12 um2 n+ and a 0.12 um2 p+ diffusion to
-its well, a few fA of leakage at 85 C against the 1.57 pA of the well
-diode, so the noise and the well DC of sections 1 and 3 move by well under
-1 %. The charge that a gate injects when it opens is below 1 fC, which
-moves a 3 pF well by less than 0.3 mV, and the two wells of a cell see the
-same step.
+The inputs sit near mid-supply, so a switch has about 0.8 V of V_SG when
+it is on and is 0.7 V past off when it is open. Its diffusions are p+ in the
+pair well: the one on the well is at no bias, and the one on the input joins
+the forward junctions of section 1, so the switch brings no leakage of its
+own. A first version with transmission gates put an n+ diffusion on each
+well, which leaked 0.3 pA to the substrate at 85 C (0.74 pA net for a well,
+47 % of the well diode) and would have added about 44 uVrms of shot noise at
+lp. The charge injected when a switch opens moved the two wells of U1 apart
+by less than 4 uV at slow_cold and fast_hot, and the outputs by less than
+0.5 mV.
+
+While settle is high the DDCCs sum through the switches instead of the
+capacitors, so vcm and every output are not valid: with 150 mVpp at 1 kHz
+and settle high for 50 us at slow_cold, vcm swung from 0.27 V to 0.86 V and
+hp and lp moved by more than 600 mV. After settle falls the outputs return
+within the recovery time of the filter, with less than 1 mV of lasting
+shift. At slow_cold a switch is near 100 kOhm, so in mismatch the three
+switches of a well are not equal within a few %, and the well settles at a
+slightly unequal mean of its inputs. That spread adds an offset only where
+the DC levels of the inputs differ, which in the biquad is by tens of mV at
+most. It is not quantified yet.
