@@ -3,6 +3,8 @@
 * ----------------------------------------------------------------------------
 * Included by the DDCC block benches after they set vydc.
 
+.include ../cells/ddccta.spice
+
 * ---------------------------------------------------------------- supplies and bias
 vsupply  vdd 0   {vdd}
 vmid     vcm 0   {vdd/2}
@@ -20,15 +22,22 @@ vsig_yp1 yp1s 0  dc {vydc} ac 0
 vsig_yp2 yp2s 0  dc {vydc} ac 0
 vsig_yn1 yn1s 0  dc {vydc} ac 0
 vsig_yn2 yn2s 0  dc {vydc} ac 0
-rsrc_yp1 yp1s yp1 10k
-rsrc_yp2 yp2s yp2 10k
-rsrc_yn1 yn1s yn1 10k
-rsrc_yn2 yn2s yn2 10k
+vtone_yp1 yp1t yp1s dc 0
+vtone_yp2 yp2t yp2s dc 0
+vtone_yn1 yn1t yn1s dc 0
+vtone_yn2 yn2t yn2s dc 0
+rsrc_yp1 yp1t yp1 10k
+rsrc_yp2 yp2t yp2 10k
+rsrc_yn1 yn1t yn1 10k
+rsrc_yn2 yn2t yn2 10k
+
+* settle pin, low unless a bench holds it
+vsettle settle 0 dc 0
 
 * ---------------------------------------------------------------- device and load
 * The whole DDCCTA, its TA reading x as TA1 reads hp in the biquad, at the
 * bias of the top f0 code (64 units of 5.26 nA), both outputs to vss
-xdut yp1 yp2 yn1 yn2 x x vcm 0 0 ib iset_load vbg vcm 0 vdd 0 ddccta
+xdut yp1 yp2 yn1 yn2 x x vcm 0 0 ib iset_load vbg vcm settle vdd 0 ddccta
 iload iset_load 0 337n
 
 * 0.5 pF output pin load

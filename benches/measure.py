@@ -174,6 +174,19 @@ def worst(values, key=abs):
 
 
 # ---------------------------------------------------------------- spectra
+def _periodic_bins(time, values, frequency, periods, points):
+    """rfft bins of the last `periods` whole periods, resampled uniformly, as amplitudes."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 16 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise and hold at least 16 points")
+    span = periods / frequency
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise MeasureError(f"the transient holds less than {periods} periods")
+    grid = time[-1] - span + np.arange(points) * span / points
+    samples = np.interp(grid, time, np.asarray(values, dtype=float))
+    return np.fft.rfft(samples - samples.mean()) * 2 / points
+
+
 def spectrum_figures(time, signal, frequency, periods, harmonics=9, reference=None):
     """THD in percent and the fundamental's amplitude, from the last whole periods.
 
@@ -181,33 +194,29 @@ def spectrum_figures(time, signal, frequency, periods, harmonics=9, reference=No
     bins fall on the harmonics and no window is needed. With reference, the
     gain in dB of signal over reference at the fundamental is returned too.
     """
-    time = np.asarray(time, dtype=float)
-    if time.size < 16 or np.any(np.diff(time) <= 0):
-        raise MeasureError("time must rise and hold at least 16 points")
-    span = periods / frequency
-    if time[-1] - time[0] < span * (1 - 1e-9):
-        raise MeasureError(f"the transient holds less than {periods} periods")
     points = 64 * periods * harmonics
-    start = time[-1] - span
-    grid = start + np.arange(points) * span / points
-
-    def fundamental_and_bins(values):
-        samples = np.interp(grid, time, np.asarray(values, dtype=float))
-        bins = np.fft.rfft(samples - samples.mean()) * 2 / points
-        return bins
-
-    bins = fundamental_and_bins(signal)
+    bins = _periodic_bins(time, signal, frequency, periods, points)
     fundamental = abs(bins[periods])
     if fundamental == 0:
         raise MeasureError("no signal at the fundamental")
     distortion = math.sqrt(sum(abs(bins[periods * order]) ** 2 for order in range(2, harmonics + 1)))
     figures = {"thd_pct": 100 * distortion / fundamental, "amplitude": fundamental}
     if reference is not None:
-        reference_bins = fundamental_and_bins(reference)
+        reference_bins = _periodic_bins(time, reference, frequency, periods, points)
         if abs(reference_bins[periods]) == 0:
             raise MeasureError("no reference signal at the fundamental")
         figures["gain_db"] = 20 * math.log10(fundamental / abs(reference_bins[periods]))
     return figures
+
+
+def tracking_error_pct(time, output, source, frequency, periods=2):
+    """|gain - 1| or |gain + 1| in percent, whichever is smaller, from complex fundamentals."""
+    points = 64 * periods
+    source_bin = _periodic_bins(time, source, frequency, periods, points)[periods]
+    if abs(source_bin) == 0:
+        raise MeasureError("no source signal at the fundamental")
+    gain = _periodic_bins(time, output, frequency, periods, points)[periods] / source_bin
+    return 100 * min(abs(gain - 1), abs(gain + 1))
 
 
 # ---------------------------------------------------------------- benches
@@ -393,6 +402,36 @@ def check_operating_point(folder):
         raise MeasureError("the operating point failed and ngspice fell back to a transient one")
 
 
+DDCC_INPUTS = ("yp1", "yp2", "yn1", "yn2")
+DDCC_CASES = 3
+
+
+def bench_ddcc_gain(folder):
+    """Worst tracking error of the transient runs that a cold ddcc_gain writes.
+
+    Below 0 C the deck starts each run with settle held, releases it and
+    drives one input with a 1 kHz tone, writing ddcc_gain_CASE_INPUT.txt.
+    Above 0 C it measures by AC and prints err_pct itself, so no table may
+    be there.
+    """
+    tables = sorted(folder.glob("ddcc_gain_*.txt"))
+    if _temperature() > 0:
+        if tables:
+            raise MeasureError("transient tables from a warm run")
+        return {}
+    if len(tables) != DDCC_CASES * len(DDCC_INPUTS):
+        raise MeasureError(f"{len(tables)} transient tables, {DDCC_CASES * len(DDCC_INPUTS)} expected")
+    errors = []
+    for path in tables:
+        name = path.stem.rsplit("_", 1)[-1]
+        if name not in DDCC_INPUTS:
+            raise MeasureError(f"{path.name}: no such input")
+        table = read_table(path)
+        errors.append(tracking_error_pct(column(table, "time"), column(table, "v(x)"),
+                                         column(table, f"v({name})"), 1e3))
+    return {"err_pct": max(errors)}
+
+
 RECOVERY_DELAY = 10e-3
 RECOVERY_NODES = ("v(lp)", "v(bp)", "v(hp)", "v(notch)", "v(xdut.a)", "v(xdut.r)")
 
@@ -438,7 +477,7 @@ def bench_op_only(folder):
 BENCHES = {"op": bench_op_only, "resp": bench_resp, "tune": bench_tune, "qstep": bench_qstep, "qmatch": bench_qmatch,
            "loop": bench_loop, "thd": bench_thd, "well": bench_well,
            "noise": bench_noise, "qhigh": bench_qmatch, "bpthd": bench_bpthd,
-           "recovery": bench_recovery}
+           "recovery": bench_recovery, "ddcc_gain": bench_ddcc_gain}
 
 
 def main(arguments):

@@ -533,3 +533,62 @@ def test_recovery_refuses_a_short_transient(tmp_path):
     write_recovery(tmp_path, end=10e-3)
     with pytest.raises(MeasureError, match="ends at"):
         measure.bench_recovery(tmp_path)
+
+
+# ---------------------------------------------------------------- ddcc tracking
+def tone_table(path, name, gain, phase_deg=0.0):
+    time = np.arange(0, 2.2e-3 + 1e-9, 2e-6)
+    source = 0.02 * np.sin(2 * np.pi * 1e3 * time)
+    output = 0.8 + gain * 0.02 * np.sin(2 * np.pi * 1e3 * time + np.radians(phase_deg))
+    rows = np.column_stack([time, output, 0.8 + source])
+    lines = [f"time v(x) v({name})"] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_tracking_error_known_and_sign_blind():
+    time = np.arange(0, 2.2e-3, 2e-6)
+    source = 0.02 * np.sin(2 * np.pi * 1e3 * time)
+    assert measure.tracking_error_pct(time, 0.98 * source, source, 1e3) == pytest.approx(2.0, abs=0.01)
+    assert measure.tracking_error_pct(time, -1.01 * source, source, 1e3) == pytest.approx(1.0, abs=0.01)
+    assert measure.tracking_error_pct(time, 0.5 * source, source, 1e3) == pytest.approx(50.0, abs=0.1)
+
+
+def test_tracking_error_counts_phase():
+    time = np.arange(0, 2.2e-3, 2e-6)
+    source = np.sin(2 * np.pi * 1e3 * time)
+    late = np.sin(2 * np.pi * 1e3 * time - np.radians(2))
+    assert measure.tracking_error_pct(time, late, source, 1e3) == pytest.approx(100 * 2 * np.sin(np.radians(1)), abs=0.01)
+
+
+def write_tone_tables(folder, worst_case, worst_gain):
+    for case in ("every_y_at_vydc", "yn1_at_vydc", "yp1_at_vydc"):
+        for name in measure.DDCC_INPUTS:
+            gain = -1.0 if name.startswith("yn") else 1.0
+            if (case, name) == worst_case:
+                gain *= worst_gain
+            tone_table(folder / f"ddcc_gain_{case}_{name}.txt", name, gain)
+
+
+@pytest.mark.parametrize("worst_case", [("every_y_at_vydc", "yp2"), ("yn1_at_vydc", "yn1")])
+def test_ddcc_gain_takes_the_worst_run(tmp_path, monkeypatch, worst_case):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    write_tone_tables(tmp_path, worst_case, 0.97)
+    assert measure.bench_ddcc_gain(tmp_path)["err_pct"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_ddcc_gain_needs_every_cold_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    write_tone_tables(tmp_path, ("yp1_at_vydc", "yp1"), 0.99)
+    (tmp_path / "ddcc_gain_yp1_at_vydc_yn2.txt").unlink()
+    with pytest.raises(MeasureError, match="transient tables"):
+        measure.bench_ddcc_gain(tmp_path)
+
+
+def test_ddcc_gain_refuses_tables_from_a_warm_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    write_tone_tables(tmp_path, ("yp1_at_vydc", "yp1"), 0.99)
+    with pytest.raises(MeasureError, match="warm run"):
+        measure.bench_ddcc_gain(tmp_path)
+    for path in tmp_path.glob("ddcc_gain_*.txt"):
+        path.unlink()
+    assert measure.bench_ddcc_gain(tmp_path) == {}
