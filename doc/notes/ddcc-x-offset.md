@@ -21,3 +21,7 @@ None yet. The 30 mV budget between the wells is missed at both corners. A fix ha
 ## 3. Run
 
 An operating-point deck with one cell, all inputs at vcm and ten fixed-seed mismatch samples, through signoff sim at typical and fast_hot, with the pseudo-resistor variants of table 1.
+
+## 4. After the repair of the input network
+
+With CB of 1.0 pF, the conducting pull-up bias and the settle switches, the xoffset bench (one DDCCTA, every input at mid-supply, ten fixed-seed samples) gives a sigma of 77.1 mV at typical (-187 mV to 43 mV) and 89.9 mV at fast_hot (-229 mV to 46 mV). The amendment of the input network (section 1) shows why: at 85 C the junctions of each well are part of its DC path and leave x a DC weight of about 0.15 in well B, and at 27 C and below gmin plays that part in simulation. With the attempts of table 1 this makes four recorded attempts, none within 30 mV, so the row stays listed as out of reach with its best figure (77.1 mV at typical).
