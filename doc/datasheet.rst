@@ -18,10 +18,13 @@ capacitors form a gm-C two-integrator loop.
 Each DDCCTA is a DDCC followed by a transconductor (TA). The DDCC sums
 voltages on a multiple-input bulk-driven PMOS pair inside a flipped voltage
 follower with a class-AB output stage. Each y input reaches the n-well of its
-input device through a 0.5 pF MIM capacitor shunted by two antiparallel
-cut-off PMOS devices, and each input device has its own n-well. The TA is a
-weak-inversion low-Vt PMOS pair linearised by triode degeneration, with an op
-output and an on output of -4 times op.
+input device through a 1.0 pF MIM capacitor shunted by two antiparallel
+cut-off PMOS devices, and each input device has its own n-well. A static
+settle pin closes a low-Vt PMOS switch across every cut-off device, which
+sets the wells at power-up. The pull-up gate of the class-AB stage is held at
+its bias through a weak-inversion PMOS of about 100 MOhm to 270 MOhm. The TA
+is a weak-inversion low-Vt PMOS pair linearised by triode degeneration, with
+an op output and an on output of -4 times op.
 
 2. Pins
 =======
@@ -53,6 +56,10 @@ Table 1 lists the pins of the biquad cell.
    * - q0 ... q5
      - input
      - Q code q, static CMOS levels, q0 is the LSB
+   * - settle
+     - input
+     - static CMOS level; high ties every pair well to its inputs, low is
+       normal operation
    * - vdd, vss
      - supply
      - 1.6 V to 1.95 V
@@ -71,6 +78,13 @@ keeps one unit leg on, so no code turns a transconductor off.
    D(s)  = s^2 C^2 + s C g_f^2 / g_q + g_f^2
    lp    = g_f^2 / D         bp = s C g_f / D
    hp    = s^2 C^2 / D       notch = (s^2 C^2 + g_f^2) / D
+
+At power-up settle is held high while vdd ramps and for at least 1 ms after
+vdd is within its range, and then driven low. The wells keep the charge
+that the switches gave them, for hours when cold, and the cut-off devices
+take over as the wells warm. While settle is high the DDCCs sum through the
+switches, so vcm and the outputs are not valid. Settle may be raised again
+at any time, for example after a supply dip.
 
 Every figure of the biquad is taken with the sensor model of the benches: a
 source at vdd / 2 with 10 kOhm in series and 20 pF to ground, a supply through
@@ -229,7 +243,7 @@ Supply
 Capacitor size
    C1 and C2 are 10 pF MIM capacitors instead of 0.26 nF, so the transconductors
    run at 100 nA instead of 5 uA for the same 10 kHz. That brings the filter
-   from 374 uW to 43 uW (68 uW with the simulator's shunt, section 6), and it puts the TAs in weak inversion, where g
+   from 374 uW to about 45 uW, and it puts the TAs in weak inversion, where g
    follows Iset to within 5 % from 5 nA to 340 nA (ta_block bench at
    typical, swept over Iset).
 
@@ -242,9 +256,10 @@ Junction bias when hot
    At 85 C the junctions of the wells leak pA, which outweighs cut-off
    resistors of 100 GOhm, so each well is held by the source junction of its
    pair device and by the input-side junctions of its cut-off resistors. The
-   pair bias keeps that forward bias near 36 mV, below the 0.3 V of the
+   pair bias keeps that forward bias near 35 mV, below the 0.3 V of the
    specification. The shot noise of those junctions is counted in the noise
-   figure (section 6).
+   figure (section 6), and the input capacitors are 1.0 pF, not 0.5 pF, to
+   keep it inside the noise limit.
 
 Current-mode outputs of the original are not provided.
 
@@ -280,19 +295,24 @@ from an extracted layout yet.
      - 85 C
      - low
 
-Two simulator settings bear on the wells. gmin is 1e-15 S across every
-junction. Above 0 C the biquad decks also put 1e-15 S from every node to
-ground (rshunt), because without it about half of the operating points at
-typical fail to converge. At 27 C and below these conductances outweigh the
-cut-off resistors, so the well DC level printed at typical and slow_cold is an
-artefact of the simulator: at slow_cold the wells sit about 150 mV below the
-mean of their inputs. At 85 C the pA leakage of the junctions sets the wells
-and the artefact is small.
+gmin is 1e-15 S across every junction, and no bench adds any other
+conductance. At 27 C and below gmin outweighs the cut-off resistors, so the
+well DC printed at typical and slow_cold is an artefact of the simulator (at
+slow_cold the wells sit about 90 mV below the mean of their inputs). At 85 C
+the pA leakage of the junctions sets the wells and the artefact is small.
+Below 0 C the ddcc_gain bench therefore starts each run with settle held and
+every input at vcm, releases it, moves the inputs to their DC levels and
+measures the tracking error from a 1 kHz tone, as the wells behave in
+silicon after a power-up. The recovery bench runs the whole biquad from
+discharged capacitors through a 100 us supply ramp with settle held for
+1 ms.
 
-BSIM4 gives source and drain junctions no shot noise. The noise bench reads
-the current and voltage of every junction in the six input wells at the
+BSIM4 gives source and drain junctions no shot noise. At DC the forward
+junctions of a well carry what its n-well diode leaks, so the noise bench
+reads the current of each well's diode and the source-to-well bias at the
 operating point, takes the transimpedance from each well to lp, and adds
-2 q I coth(V / 2 n U_T) per junction to the .noise result in quadrature.
+2 q I coth(V / 2 n U_T) to the .noise result in quadrature. The diodes sit
+in the DDCCTA wrapper, so the same reading serves an extracted cell.
 
 7. Planted fault
 ================

@@ -2,7 +2,7 @@
 
 plume-biquad is a tunable second-order filter for the front end of a machine-vibration sensor readout in SKY130. One input gives low-pass (lp), band-pass (bp), high-pass (hp) and notch outputs. The centre is 10 kHz at the nominal code and is tuned from about 0.5 kHz to 30 kHz by two 6-bit static ratio codes, one for f0 and one for Q. It runs from 1.6 V to 1.95 V and from -40 C to 85 C on well under 100 uW at 1.8 V.
 
-The filter is a gm-C two-integrator loop of three DDCCTAs (a DDCC followed by a weak-inversion transconductor) and two grounded 10 pF MIM capacitors. Each DDCC sums its inputs on a multiple-input bulk-driven PMOS pair: every y input reaches the n-well of its input device through a 0.5 pF MIM capacitor shunted by a cut-off MOS resistor, and each input device has its own n-well.
+The filter is a gm-C two-integrator loop of three DDCCTAs (a DDCC followed by a weak-inversion transconductor) and two grounded 10 pF MIM capacitors. Each DDCC sums its inputs on a multiple-input bulk-driven PMOS pair: every y input reaches the n-well of its input device through a 1.0 pF MIM capacitor shunted by a cut-off MOS resistor, and each input device has its own n-well. A static settle pin sets the wells at power-up.
 
 ```
  vin ──┬─────────────────────────────────┐
