@@ -83,3 +83,6 @@ cnotch notch 0 0.5p
 + v(xdut.xu3.xddcc.s)={vdd/2} v(xdut.xu3.d1)=0.48 v(xdut.xu3.xddcc.d2)=0.48 v(xdut.xu3.xddcc.gp)={vdd-0.57}
 .nodeset v(xdut.xu1.xddcc.gr)={vdd-1.1} v(xdut.xu2.xddcc.gr)={vdd-1.1} v(xdut.xu3.xddcc.gr)={vdd-1.1}
 + v(xdut.xu1.xddcc.settleb)={vdd} v(xdut.xu2.xddcc.settleb)={vdd} v(xdut.xu3.xddcc.settleb)={vdd}
+.nodeset v(xdut.xu1.xddcc.ma1)={vdd/2} v(xdut.xu1.xddcc.ma2)={vdd/2} v(xdut.xu1.xddcc.ma3)={vdd/2} v(xdut.xu1.xddcc.mb1)={vdd/2} v(xdut.xu1.xddcc.mb2)={vdd/2} v(xdut.xu1.xddcc.mb3)={vdd/2}
++ v(xdut.xu2.xddcc.ma1)={vdd/2} v(xdut.xu2.xddcc.ma2)={vdd/2} v(xdut.xu2.xddcc.ma3)={vdd/2} v(xdut.xu2.xddcc.mb1)={vdd/2} v(xdut.xu2.xddcc.mb2)={vdd/2} v(xdut.xu2.xddcc.mb3)={vdd/2}
++ v(xdut.xu3.xddcc.ma1)={vdd/2} v(xdut.xu3.xddcc.ma2)={vdd/2} v(xdut.xu3.xddcc.ma3)={vdd/2} v(xdut.xu3.xddcc.mb1)={vdd/2} v(xdut.xu3.xddcc.mb2)={vdd/2} v(xdut.xu3.xddcc.mb3)={vdd/2}

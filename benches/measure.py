@@ -403,33 +403,39 @@ def check_operating_point(folder):
 
 
 DDCC_INPUTS = ("yp1", "yp2", "yn1", "yn2")
-DDCC_CASES = 3
+DDCC_SWINGS = ("yp1", "yn1")
 
 
-def bench_ddcc_gain(folder):
-    """Worst tracking error of the transient runs that a cold ddcc_gain writes.
-
-    Below 0 C the deck starts each run with settle held, releases it and
-    drives one input with a 1 kHz tone, writing ddcc_gain_CASE_INPUT.txt.
-    Above 0 C it measures by AC and prints err_pct itself, so no table may
-    be there.
-    """
-    tables = sorted(folder.glob("ddcc_gain_*.txt"))
-    if _temperature() > 0:
-        if tables:
-            raise MeasureError("transient tables from a warm run")
-        return {}
-    if len(tables) != DDCC_CASES * len(DDCC_INPUTS):
-        raise MeasureError(f"{len(tables)} transient tables, {DDCC_CASES * len(DDCC_INPUTS)} expected")
+def _tracking_tables(folder, prefix, names):
+    """Worst tracking error over the tone tables PREFIX_NAME.txt, one a name."""
+    found = sorted(folder.glob(f"{prefix}_*.txt"))
+    wanted = [folder / f"{prefix}_{name}.txt" for name in names]
+    if sorted(found) != sorted(wanted):
+        raise MeasureError(f"{prefix} tables: found {[path.name for path in found]}, "
+                           f"expected {[path.name for path in wanted]}")
     errors = []
-    for path in tables:
-        name = path.stem.rsplit("_", 1)[-1]
-        if name not in DDCC_INPUTS:
-            raise MeasureError(f"{path.name}: no such input")
+    for name, path in zip(names, wanted):
         table = read_table(path)
         errors.append(tracking_error_pct(column(table, "time"), column(table, "v(x)"),
                                          column(table, f"v({name})"), 1e3))
-    return {"err_pct": max(errors)}
+    return max(errors)
+
+
+def bench_ddcc_gain(folder):
+    """DDCC tracking errors from the tone transients of the ddcc_gain deck.
+
+    Every run writes ddcc_swing_yp1 and ddcc_swing_yn1, a 0.3 V tone that
+    swings x from 0.5 V to 1.1 V. Below 0 C it also writes ddcc_gain_INPUT
+    for every input, which gives err_pct; above 0 C the deck prints err_pct
+    from AC itself, so those tables may not be there.
+    """
+    figures = {"swing_err_pct": _tracking_tables(folder, "ddcc_swing", DDCC_SWINGS)}
+    if _temperature() > 0:
+        if list(folder.glob("ddcc_gain_*.txt")):
+            raise MeasureError("transient tables from a warm run")
+    else:
+        figures["err_pct"] = _tracking_tables(folder, "ddcc_gain", DDCC_INPUTS)
+    return figures
 
 
 RECOVERY_DELAY = 10e-3

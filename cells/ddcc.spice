@@ -78,38 +78,51 @@ XCB1  wellb yn1 sky130_fd_pr__cap_mim_m3_1 w=22.2  l=22.2
 XCB2  wellb yn2 sky130_fd_pr__cap_mim_m3_1 w=22.2  l=22.2 
 XCB3  wellb xs  sky130_fd_pr__cap_mim_m3_1 w=22.2  l=22.2 
 
-* Pseudo-resistors, two antiparallel standard-Vt devices (|Vth| near 1 V)
-* in the pair well with a shared input-side diffusion. That junction sets
-* 245 GOhm at 85 C. L = 1 um keeps the bias-dependent gate capacitance
-* between input and well near 1.4 fF.
-XRA1P yp1   wella wella wella sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0588 as=0.1218 pd=0.7  ps=1.42
-XRA1Q wella yp1   yp1   wella sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
-XRA2P yp2   wella wella wella sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0588 as=0.1218 pd=0.7  ps=1.42
-XRA2Q wella yp2   yp2   wella sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
-XRA3P vcm   wella wella wella sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0588 as=0.1218 pd=0.7  ps=1.42
-XRA3Q wella vcm   vcm   wella sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
-XRB1P yn1   wellb wellb wellb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0588 as=0.1218 pd=0.7  ps=1.42
-XRB1Q wellb yn1   yn1   wellb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
-XRB2P yn2   wellb wellb wellb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0588 as=0.1218 pd=0.7  ps=1.42
-XRB2Q wellb yn2   yn2   wellb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
-XRB3P xs    wellb wellb wellb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.0588 as=0.1218 pd=0.7  ps=1.42
-XRB3Q wellb xs    xs    wellb sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.0588 pd=1.42 ps=0.7
-
-* Settle switches, one low-Vt PMOS across each pseudo-resistor, in the pair
-* well with its bulk on the well. While settle is high every well sits at the
-* mean of its three inputs through equal switches, with the x loop closed, so
-* the wells keep the right charge when it falls. The inputs sit near
-* mid-supply, so each switch has 0.8 V of V_SG when on and is 0.7 V past off
-* when open. An NMOS half would put an n+ diffusion on the well, which leaks
-* 0.3 pA to the substrate at 85 C, a fifth of the well diode.
+* Pseudo-resistors and settle switches, one chain an input. Each chain meets
+* at a middle node m: on the input side a standard-Vt device with gate,
+* source and bulk on the input, in a small n-well of its own tied to the
+* input; on the well side one with gate, source and bulk on the pair well.
+* Whichever way the input and the well differ, the device that takes the
+* drop sits at V_GS = 0 with its junction at m reversed, and the other one
+* keeps m within tens of mV of the lower side. A p+ diffusion of the input in
+* the pair well would conduct forward as soon as an input sits 0.2 V above
+* its well, which shunted well B by 1 GOhm at 27 C with yn1 alone at 1.1 V.
+* L = 1 um keeps the gate capacitance between input and well near 1.4 fF.
+*
+* The settle switches are low-Vt PMOS in the same two wells, across each
+* half of the chain. While settle is high every well sits at the mean of its
+* three inputs through equal switches, with the x loop closed, so the wells
+* keep the right charge when it falls. With the inputs near mid-supply a
+* switch has 0.8 V of V_SG when on and is 0.7 V past off when open. An NMOS
+* switch would put an n+ diffusion on the well, which leaks 0.3 pA to the
+* substrate at 85 C, a fifth of the well diode.
 XSIN  settleb settle vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSIP  settleb settle vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
-XSA1  yp1     settleb wella wella sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSA2  yp2     settleb wella wella sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSA3  vcm     settleb wella wella sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSB1  yn1     settleb wellb wellb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSB2  yn2     settleb wellb wellb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSB3  xs      settleb wellb wellb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRA1I  ma1   yp1     yp1   yp1   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA1W  ma1   wella   wella wella sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSA1I  ma1   settleb yp1   yp1   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSA1W  ma1   settleb wella wella sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA2I  ma2   yp2     yp2   yp2   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA2W  ma2   wella   wella wella sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSA2I  ma2   settleb yp2   yp2   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSA2W  ma2   settleb wella wella sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA3I  ma3   vcm     vcm   vcm   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA3W  ma3   wella   wella wella sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSA3I  ma3   settleb vcm   vcm   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSA3W  ma3   settleb wella wella sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB1I  mb1   yn1     yn1   yn1   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB1W  mb1   wellb   wellb wellb sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSB1I  mb1   settleb yn1   yn1   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSB1W  mb1   settleb wellb wellb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB2I  mb2   yn2     yn2   yn2   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB2W  mb2   wellb   wellb wellb sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSB2I  mb2   settleb yn2   yn2   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSB2W  mb2   settleb wellb wellb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB3I  mb3   xs      xs    xs    sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB3W  mb3   wellb   wellb wellb sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSB3I  mb3   settleb xs    xs    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSB3W  mb3   settleb wellb wellb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 
 * ---------------------------------------------------------------- class-AB output
 * pull-down, three FVF-shunt units (1.5 uA at balance)

@@ -13,5 +13,12 @@ xta   tp tn op on iset vdd vss ta
 * a subcircuit call; it only seeds the first DC guess.
 dwa   vss wella sky130_fd_pr__model__parasitic__diode_ps2nw area=160  pj=60  off
 dwb   vss wellb sky130_fd_pr__model__parasitic__diode_ps2nw area=160  pj=60  off
+* one small well a pseudo-resistor chain, tied to its input, about 4 x 6 um
+dwyp1 vss yp1   sky130_fd_pr__model__parasitic__diode_ps2nw area=24   pj=20  off
+dwyp2 vss yp2   sky130_fd_pr__model__parasitic__diode_ps2nw area=24   pj=20  off
+dwvcm vss vcm   sky130_fd_pr__model__parasitic__diode_ps2nw area=24   pj=20  off
+dwyn1 vss yn1   sky130_fd_pr__model__parasitic__diode_ps2nw area=24   pj=20  off
+dwyn2 vss yn2   sky130_fd_pr__model__parasitic__diode_ps2nw area=24   pj=20  off
+dwx   vss x     sky130_fd_pr__model__parasitic__diode_ps2nw area=24   pj=20  off
 dwta  vss vdd   sky130_fd_pr__model__parasitic__diode_ps2nw area=6500 pj=330 off
 .ends ddccta

@@ -560,35 +560,51 @@ def test_tracking_error_counts_phase():
     assert measure.tracking_error_pct(time, late, source, 1e3) == pytest.approx(100 * 2 * np.sin(np.radians(1)), abs=0.01)
 
 
-def write_tone_tables(folder, worst_case, worst_gain):
-    for case in ("every_y_at_vydc", "yn1_at_vydc", "yp1_at_vydc"):
-        for name in measure.DDCC_INPUTS:
-            gain = -1.0 if name.startswith("yn") else 1.0
-            if (case, name) == worst_case:
-                gain *= worst_gain
-            tone_table(folder / f"ddcc_gain_{case}_{name}.txt", name, gain)
+def write_tone_tables(folder, worst, worst_gain, cold=True):
+    names = [("ddcc_swing", name) for name in measure.DDCC_SWINGS]
+    if cold:
+        names += [("ddcc_gain", name) for name in measure.DDCC_INPUTS]
+    for prefix, name in names:
+        gain = -1.0 if name.startswith("yn") else 1.0
+        if (prefix, name) == worst:
+            gain *= worst_gain
+        tone_table(folder / f"{prefix}_{name}.txt", name, gain)
 
 
-@pytest.mark.parametrize("worst_case", [("every_y_at_vydc", "yp2"), ("yn1_at_vydc", "yn1")])
-def test_ddcc_gain_takes_the_worst_run(tmp_path, monkeypatch, worst_case):
+@pytest.mark.parametrize("worst", [("ddcc_gain", "yp2"), ("ddcc_gain", "yn1")])
+def test_ddcc_gain_takes_the_worst_run(tmp_path, monkeypatch, worst):
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")
-    write_tone_tables(tmp_path, worst_case, 0.97)
-    assert measure.bench_ddcc_gain(tmp_path)["err_pct"] == pytest.approx(3.0, abs=0.02)
+    write_tone_tables(tmp_path, worst, 0.97)
+    figures = measure.bench_ddcc_gain(tmp_path)
+    assert figures["err_pct"] == pytest.approx(3.0, abs=0.02)
+    assert figures["swing_err_pct"] == pytest.approx(0.0, abs=0.02)
+
+
+@pytest.mark.parametrize("worst", [("ddcc_swing", "yp1"), ("ddcc_swing", "yn1")])
+def test_ddcc_swing_takes_the_worst_run(tmp_path, monkeypatch, worst):
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    write_tone_tables(tmp_path, worst, 1.05, cold=False)
+    assert measure.bench_ddcc_gain(tmp_path) == {"swing_err_pct": pytest.approx(5.0, abs=0.02)}
 
 
 def test_ddcc_gain_needs_every_cold_table(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")
-    write_tone_tables(tmp_path, ("yp1_at_vydc", "yp1"), 0.99)
-    (tmp_path / "ddcc_gain_yp1_at_vydc_yn2.txt").unlink()
-    with pytest.raises(MeasureError, match="transient tables"):
+    write_tone_tables(tmp_path, ("ddcc_gain", "yp1"), 0.99)
+    (tmp_path / "ddcc_gain_yn2.txt").unlink()
+    with pytest.raises(MeasureError, match="ddcc_gain tables"):
+        measure.bench_ddcc_gain(tmp_path)
+
+
+def test_ddcc_gain_needs_the_swing_tables(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    write_tone_tables(tmp_path, ("ddcc_swing", "yp1"), 0.99, cold=False)
+    (tmp_path / "ddcc_swing_yn1.txt").unlink()
+    with pytest.raises(MeasureError, match="ddcc_swing tables"):
         measure.bench_ddcc_gain(tmp_path)
 
 
 def test_ddcc_gain_refuses_tables_from_a_warm_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    write_tone_tables(tmp_path, ("yp1_at_vydc", "yp1"), 0.99)
+    write_tone_tables(tmp_path, ("ddcc_gain", "yp1"), 0.99)
     with pytest.raises(MeasureError, match="warm run"):
         measure.bench_ddcc_gain(tmp_path)
-    for path in tmp_path.glob("ddcc_gain_*.txt"):
-        path.unlink()
-    assert measure.bench_ddcc_gain(tmp_path) == {}
