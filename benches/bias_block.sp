@@ -11,7 +11,7 @@ bias_block: bulk_bias levels, impedance, replica and supply current
 VDD   vdd   0     {vdd}
 IBIAS ibias 0     0.4u
 
-XDUT  ibias vcm vbg vdd 0 bulk_bias
+XDUT  ibias vcm vcm vbg vbg vdd 0 bulk_bias
 
 * ---------------------------------------------------------------- loads
 * Nine CB inputs on vcm (4.5 pF) and six pair gates on vbg (about 5 pF,

@@ -9,6 +9,7 @@ bpthd: BP distortion at f0
 vsig vsig vsrc_dc dc 0 sin(0 75m 10k)
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 
 .control

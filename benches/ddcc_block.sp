@@ -18,7 +18,7 @@ let x_offset_mv  = 1000*(v(x) - v(vcm))
 let s_v          = v(xdut.s)
 let wella_v      = v(xdut.wella)
 let wellb_v      = v(xdut.wellb)
-let d1_v         = v(xdut.d1)
+let d1_v         = v(d1)
 let d2_v         = v(xdut.d2)
 let gp_v         = v(xdut.gp)
 let vbg_v        = v(vbg)
@@ -97,13 +97,13 @@ irep     vbg  0   1u
 * ---------------------------------------------------------------- follower under test
 vsig_yp1 yp1s 0   dc {vdd/2} ac 1 sin({vdd/2} 0 1k)
 rsrc_yp1 yp1s yp1 10k
-xdut yp1 vcm vcm vcm x x ib vbg vcm vdd 0 ddcc
+xdut yp1 vcm vcm vcm x x d1 d1 ib vbg vcm vdd 0 ddcc
 xcload x   0   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcnext vcm x   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * ---------------------------------------------------------------- loop break
 vsig_yn2 ynl2 0   dc {vdd/2} ac 1
-xloop vcm vcm ynl1 ynl2 xl xl ibl vbg vcm vddl 0 ddcc
+xloop vcm vcm ynl1 ynl2 xl xl d1l d1l ibl vbg vcm vddl 0 ddcc
 xcloadl xl  0  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcnextl vcm xl sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 ebuffer xbuf  0  xl 0 1

@@ -78,7 +78,7 @@ rsrc_yn1 yn1s yn1 10k
 rsrc_yn2 yn2s yn2 10k
 
 * ---------------------------------------------------------------- device and load
-xdut yp1 yp2 yn1 yn2 x x ib vbg vcm vdd 0 ddcc
+xdut yp1 yp2 yn1 yn2 x x d1 d1 ib vbg vcm vdd 0 ddcc
 
 * 0.5 pF output load and the CB of the next cell, its well taken as AC ground
 xcload x   0   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

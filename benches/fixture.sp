@@ -62,6 +62,6 @@ cnotch notch 0 0.5p
 .nodeset v(xdut.xu1.xddcc.wella)={vdd/2} v(xdut.xu1.xddcc.wellb)={vdd/2}
 + v(xdut.xu2.xddcc.wella)={vdd/2} v(xdut.xu2.xddcc.wellb)={vdd/2}
 + v(xdut.xu3.xddcc.wella)={vdd/2} v(xdut.xu3.xddcc.wellb)={vdd/2}
-.nodeset v(xdut.xu1.xddcc.s)={vdd/2} v(xdut.xu1.xddcc.d1)=0.48 v(xdut.xu1.xddcc.d2)=0.48 v(xdut.xu1.xddcc.gp)={vdd-0.57}
-+ v(xdut.xu2.xddcc.s)={vdd/2} v(xdut.xu2.xddcc.d1)=0.48 v(xdut.xu2.xddcc.d2)=0.48 v(xdut.xu2.xddcc.gp)={vdd-0.57}
-+ v(xdut.xu3.xddcc.s)={vdd/2} v(xdut.xu3.xddcc.d1)=0.48 v(xdut.xu3.xddcc.d2)=0.48 v(xdut.xu3.xddcc.gp)={vdd-0.57}
+.nodeset v(xdut.xu1.xddcc.s)={vdd/2} v(xdut.xu1.d1)=0.48 v(xdut.xu1.xddcc.d2)=0.48 v(xdut.xu1.xddcc.gp)={vdd-0.57}
++ v(xdut.xu2.xddcc.s)={vdd/2} v(xdut.xu2.d1)=0.48 v(xdut.xu2.xddcc.d2)=0.48 v(xdut.xu2.xddcc.gp)={vdd-0.57}
++ v(xdut.xu3.xddcc.s)={vdd/2} v(xdut.xu3.d1)=0.48 v(xdut.xu3.xddcc.d2)=0.48 v(xdut.xu3.xddcc.gp)={vdd-0.57}

@@ -10,11 +10,12 @@ kick: decay of a current kick into each DDCC in place
 vsig vsig vsrc_dc dc 0
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 
-ikd1 0 xdut.xu1.xddcc.d1 dc 0 pulse(0 20p 0.5u 1n 1n 5n 10)
-ikd2 0 xdut.xu2.xddcc.d1 dc 0 pulse(0 20p 0.5u 1n 1n 5n 10)
-ikd3 0 xdut.xu3.xddcc.d1 dc 0 pulse(0 20p 0.5u 1n 1n 5n 10)
+ikd1 0 xdut.xu1.d1       dc 0 pulse(0 20p 0.5u 1n 1n 5n 10)
+ikd2 0 xdut.xu2.d1       dc 0 pulse(0 20p 0.5u 1n 1n 5n 10)
+ikd3 0 xdut.xu3.d1       dc 0 pulse(0 20p 0.5u 1n 1n 5n 10)
 ikx1 0 hp                dc 0 pulse(0 20p 0.5u 1n 1n 5n 10)
 ikx2 0 notch             dc 0 pulse(0 20p 0.5u 1n 1n 5n 10)
 ikx3 0 bp                dc 0 pulse(0 20p 0.5u 1n 1n 5n 10)

@@ -9,6 +9,7 @@ lowcode: filter nodes at the lowest codes
 vsig vsig vsrc_dc dc 0
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 
 .control

@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # measure.py  filter figures from ngspice wrdata tables
 # ----------------------------------------------------------------------------
-"""Figures of the biquad benches: f0, Q, phase margin, THD and gain.
+"""Figures of the biquad benches: f0, Q, response shape, phase margin, THD and gain.
 
 Each bench writes its vectors with ngspice `wrdata` (wr_singlescale and
 wr_vecnames set) into its run folder, and `python3 benches/measure.py BENCH`
@@ -119,34 +119,79 @@ def shift_pct(reference, other):
     return abs(100.0 * (other / reference - 1.0))
 
 
-# ---------------------------------------------------------------- loop
-def phase_margin(frequency, loop_gain):
-    """Phase margin in deg of a return ratio that is positive at low frequency.
+# ---------------------------------------------------------------- response shape
+def gain_db_at(frequency, response, at):
+    """Gain in dB at one frequency inside the sweep, interpolated in log f."""
+    frequency = _frequency_axis(frequency)
+    magnitude = np.abs(np.asarray(response, dtype=complex))
+    if magnitude.shape != frequency.shape or not np.all(np.isfinite(magnitude)):
+        raise MeasureError("the response does not pair up with the frequencies, or holds a value that is not finite")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep of {frequency[0]:g} Hz to {frequency[-1]:g} Hz")
+    index = min(int(np.searchsorted(frequency, at, side="right")), len(frequency) - 1)
+    pair = slice(index - 1, index + 1)
+    if np.any(magnitude[pair] == 0):
+        raise MeasureError(f"the response is zero next to {at:g} Hz")
+    return float(np.interp(math.log(at), np.log(frequency[pair]), 20 * np.log10(magnitude[pair])))
 
-    Every unity-gain crossing is judged and the smallest margin is returned.
-    The lag at a crossing is read modulo 360 deg, so a lag beyond 360 deg
-    (a conditionally stable loop) is not told apart; a kick transient of the
-    closed loop covers that case.
+
+def peak_gain_db(frequency, response, above, decades=1.0):
+    """Largest gain in dB from a frequency up to the end of the sweep, which must reach decades above it."""
+    frequency = _frequency_axis(frequency)
+    if frequency[-1] < above * 10**decades:
+        raise MeasureError(f"the sweep ends at {frequency[-1]:g} Hz, short of {decades:g} decades above {above:g} Hz")
+    edge = gain_db_at(frequency, response, above)
+    largest = np.max(np.abs(np.asarray(response, dtype=complex)[frequency >= above]))
+    return max(edge, 20 * math.log10(largest))
+
+
+# ---------------------------------------------------------------- loop
+def loop_margin(frequency, loop_gain):
+    """Phase margin in deg and its crossing frequency, for a return ratio positive at low frequency.
+
+    Every unity-gain crossing is judged and the one with the least margin is
+    returned. The lag is read from the unwrapped phase, not modulo 360 deg,
+    so a return ratio that leads its low-frequency phase by more than 90 deg
+    below its last crossing is refused: such a lead comes from a right-half-
+    plane pole or a probe of the wrong sign, and no margin read from it is
+    meaningful.
     """
     frequency = _frequency_axis(frequency)
     loop_gain = np.asarray(loop_gain, dtype=complex)
+    if loop_gain.shape != frequency.shape:
+        raise MeasureError(f"{loop_gain.size} return-ratio points against {frequency.size} frequencies")
+    if not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == 0):
+        raise MeasureError("the return ratio holds a value that is zero or not finite")
     if loop_gain[0].real <= 0 or abs(np.angle(loop_gain[0], deg=True)) > 30:
         raise MeasureError("the return ratio is not positive at low frequency (positive feedback or a sign slip)")
     if abs(loop_gain[0]) <= 1:
         raise MeasureError("the return ratio is below unity at the lowest frequency")
+
     magnitude_db = 20 * np.log10(np.abs(loop_gain))
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    margins = []
+    crossings = []
     for index in range(len(frequency) - 1):
         if magnitude_db[index] >= 0 > magnitude_db[index + 1] or magnitude_db[index] < 0 <= magnitude_db[index + 1]:
             share = magnitude_db[index] / (magnitude_db[index] - magnitude_db[index + 1])
             crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
-            # The lag is taken in (0, 360] deg, because a return ratio whose open
-            # loop is not minimum-phase can lead by more than 180 deg on the way.
-            margins.append(180.0 - (-crossing_phase) % 360.0)
-    if not margins:
+            crossing = math.exp(math.log(frequency[index])
+                                + share * (math.log(frequency[index + 1]) - math.log(frequency[index])))
+            crossings.append((180.0 + crossing_phase, crossing, index))
+    if not crossings:
         raise MeasureError("the return ratio never crosses unity in the swept range")
-    return min(margins)
+
+    last = max(index for _, _, index in crossings)
+    lead = np.max(phase[:last + 2] - phase[0])
+    if lead > 90.0:
+        raise MeasureError(f"the return ratio leads its low-frequency phase by {lead:.0f} deg below its crossing, "
+                           "which points to a right-half-plane pole or a wrong sign, so no margin is read")
+    margin, crossing, _ = min(crossings)
+    return margin, crossing
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in deg of a return ratio that is positive at low frequency."""
+    return loop_margin(frequency, loop_gain)[0]
 
 
 def tian_return_ratio(driver_voltage, load_voltage, load_current):
@@ -221,12 +266,24 @@ def _run_folder():
     return Path(folder)
 
 
+BAND_EDGE_HZ = 20e3
+LP_STOP_HZ = 200e3
+
+
 def bench_resp(folder):
     table = read_table(folder / "resp.txt")
     frequency = column(table, "frequency")
-    f0 = lp_f0(frequency, column(table, "v(lp)") / column(table, "v(vsig)"))
-    q, centre = bp_q(frequency, column(table, "v(bp)") / column(table, "v(vsig)"))
-    return {"f0_khz": f0 / 1e3, "q": q, "bp_centre_khz": centre / 1e3}
+    source = column(table, "v(vsig)")
+    f0 = lp_f0(frequency, column(table, "v(lp)") / source)
+    q, centre = bp_q(frequency, column(table, "v(bp)") / source)
+    figures = {"f0_khz": f0 / 1e3, "q": q, "bp_centre_khz": centre / 1e3}
+
+    # peaks over the 0 dB that an ideal HP and notch reach above the band
+    for output in ("hp", "notch"):
+        figures[f"{output}_peak_db"] = peak_gain_db(frequency, column(table, f"v({output})") / source, BAND_EDGE_HZ)
+    figures["peak_db"] = worst([figures["hp_peak_db"], figures["notch_peak_db"]], key=lambda gain: gain)
+    figures["lp_atten_db"] = -gain_db_at(frequency, column(table, "v(lp)") / source, LP_STOP_HZ)
+    return figures
 
 
 def bench_tune(folder):
@@ -264,18 +321,33 @@ def bench_bpthd(folder):
     return figures
 
 
+# figure name of each loop and the probe that the loop bench names its tables after
+X_LOOPS = {"x_u1": "x_u1", "x_u2": "x_u2", "x_u3": "x_u3"}
+LOCAL_LOOPS = {"fvf_u1": "d1_u1", "fvf_u2": "d1_u2", "fvf_u3": "d1_u3", "vcm": "vcm", "vbg": "vbg"}
+
+
+def probed_return_ratio(folder, probe):
+    """Frequency and return ratio of one loop from its two Tian probe runs."""
+    voltages = read_table(folder / f"loop_{probe}_v.txt")
+    currents = read_table(folder / f"loop_{probe}_i.txt")
+    frequency = column(voltages, "frequency")
+    if not np.array_equal(frequency, column(currents, "frequency")):
+        raise MeasureError(f"the two runs of probe {probe} have different frequencies")
+    return frequency, tian_return_ratio(column(voltages, "driver"), column(voltages, "load"), column(currents, "into_load"))
+
+
 def bench_loop(folder):
-    margins = {}
-    for cell in CELLS:
-        voltages = read_table(folder / f"loop_{cell}_v.txt")
-        currents = read_table(folder / f"loop_{cell}_i.txt")
-        frequency = column(voltages, "frequency")
-        if not np.array_equal(frequency, column(currents, "frequency")):
-            raise MeasureError(f"the two probe runs of {cell} have different frequencies")
-        loop_gain = tian_return_ratio(column(voltages, "driver"), column(voltages, "load"), column(currents, "into_load"))
-        margins[cell] = phase_margin(frequency, loop_gain)
-    figures = {f"pm_{cell}_deg": value for cell, value in margins.items()}
-    figures["pm_deg"] = worst(margins.values(), key=lambda margin: -margin)
+    figures, margins = {}, {}
+    for name, probe in {**X_LOOPS, **LOCAL_LOOPS}.items():
+        try:
+            margin, crossing = loop_margin(*probed_return_ratio(folder, probe))
+        except MeasureError as error:
+            raise MeasureError(f"loop {name}: {error}") from None
+        margins[name] = margin
+        figures[f"pm_{name}_deg"] = margin
+        figures[f"fc_{name}_khz"] = crossing / 1e3
+    figures["pm_deg"] = worst([margins[name] for name in X_LOOPS], key=lambda margin: -margin)
+    figures["pm_local_deg"] = worst([margins[name] for name in LOCAL_LOOPS], key=lambda margin: -margin)
     return figures
 
 

@@ -11,6 +11,7 @@ noise: LP output noise from 10 Hz to 20 kHz
 vsig vsig vsrc_dc dc 0 ac 1
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 
 * ------------------------------------------------------------ well injection

@@ -7,6 +7,7 @@ power: supply power of the idle filter
 vsig vsig vsrc_dc dc 0
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 
 .control

@@ -8,6 +8,7 @@ qhigh: Q at the highest f0 code
 vsig vsig vsrc_dc dc 0 ac 1
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 
 .control

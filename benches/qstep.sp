@@ -7,6 +7,7 @@ qstep: f0 as Q steps from 0.708 to 2
 vsig vsig vsrc_dc dc 0 ac 1
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 
 .control

@@ -7,6 +7,7 @@ resp: biquad responses at the nominal codes
 vsig vsig vsrc_dc dc 0 ac 1
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 
 .control
@@ -22,7 +23,7 @@ set wr_vecnames
 echo "warm-up operating point"
 op
 echo "measured operating point"
-ac dec 60 100 1meg
+ac dec 60 100 10meg
 wrdata resp.txt v(lp) v(bp) v(hp) v(notch) v(vsig)
 .endc
 .end

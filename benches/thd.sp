@@ -7,6 +7,7 @@ thd: LP distortion and passband gain
 vsig vsig vsrc_dc dc 0 sin(0 75m 1k)
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 
 .control

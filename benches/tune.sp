@@ -7,6 +7,7 @@ tune: f0 at the lowest and highest f0 codes
 vsig vsig vsrc_dc dc 0 ac 1
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 
 .control

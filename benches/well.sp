@@ -7,6 +7,7 @@ well: pair wells and sources of the three DDCCs at the operating point
 vsig vsig vsrc_dc dc 0
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 
 .control

@@ -3,7 +3,9 @@
 * half-supply vcm buffer and pair gate replica
 * ----------------------------------------------------------------
 
-.subckt bulk_bias ibias vcm vbg vdd vss
+.subckt bulk_bias ibias vcm vcms vbg vbgs vdd vss
+* vcms is the buffer input and vbgs the replica gate. The level above ties
+* them to vcm and vbg, and a loop bench opens each loop there.
 
 * ---------------------------------------------------------------- bias
 * ibias diode, eight 50 nA units
@@ -42,37 +44,51 @@ XCMT  mid   vdd   sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
 XCMB  mid   vss   sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
 
 * ---------------------------------------------------------------- vcm buffer
-* Two-stage follower with Miller compensation. The 90 um2 input pair keeps
-* flicker noise low and the 16 um2 loads keep offset low. The output stage
-* has eight times the load aspect, so at 400 nA its gate sits near the
-* mirror voltage and the systematic offset stays below a millivolt. Cc of
-* 3.5 pF gives about 57 deg with 4.5 pF on vcm.
-XT1   t1    nb    vss vss sky130_fd_pr__nfet_01v8     w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XT2   t1    nb    vss vss sky130_fd_pr__nfet_01v8     w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMA   oa    vcm   t1  vss sky130_fd_pr__nfet_01v8     w=20 l=4.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* Two-stage follower with Miller compensation. In place, the signal drives
+* current into vcm through the well capacitors and the TA gates, so the
+* output impedance above the band lands on hp, notch and lp. The stage
+* currents are four and eight times those of the first design for that
+* reason: 240 kOhm near 200 kHz became 31 kOhm at most (bias_block, typical).
+
+* Tail of 400 nA, four mirror units a side. The 90 um2 input pair keeps
+* flicker noise low, and its gm sets the loop bandwidth with Cc.
+XT1   t1    nb    vss vss sky130_fd_pr__nfet_01v8     w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XT2   t1    nb    vss vss sky130_fd_pr__nfet_01v8     w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMA   oa    vcms  t1  vss sky130_fd_pr__nfet_01v8     w=20 l=4.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMB   o1    mid   t1  vss sky130_fd_pr__nfet_01v8     w=20 l=4.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XLA   oa    oa    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLB   o1    oa    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XM6_1 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6_2 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6_3 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6_4 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6_5 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6_6 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6_7 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6_8 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Loads of 64 um2 at 200 nA keep the mirror offset low at the larger current.
+XLA   oa    oa    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XLB   o1    oa    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-XM7_1 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_2 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_3 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_4 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_5 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_6 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_7 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XM7_8 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* Output stage of 3.2 uA. Its gm sets the output impedance above the loop
+* bandwidth. It has sixteen times the load aspect for sixteen times the
+* load current, so its gate sits at the mirror voltage and the systematic
+* offset stays near 30 uV.
+XM6_1 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XM6_2 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XM6_3 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XM6_4 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XM6_5 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XM6_6 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XM6_7 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XM6_8 vcm   o1    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-XCC   o1    vcm   sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83
+* sink, eight units of 400 nA
+XM7_1 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XM7_2 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XM7_3 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XM7_4 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XM7_5 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XM7_6 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XM7_7 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XM7_8 vcm   nb    vss vss sky130_fd_pr__nfet_01v8     w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* Cc of 2.5 pF. The output pole moved up with the output gm, so Cc came
+* down from 3.5 pF to widen the loop to about 280 kHz at 60 deg with 4.5 pF
+* on vcm. A decoupling MIM on vcm was tried and lowered the margin without
+* lowering the peak.
+XCC   o1    vcm   sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 
 * ---------------------------------------------------------------- pair replica
 * One finger of the DDCC pair device at a quarter of its 1.0 uA, so that
@@ -87,7 +103,7 @@ XPR3  sr    ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.14
 XPR4  sr    ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPR5  sr    ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-XMR   dr    vbg   sr  sr  sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=0.725 as=1.0875 pd=5.29 ps=7.935
+XMR   dr    vbgs  sr  sr  sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=0.725 as=1.0875 pd=5.29 ps=7.935
 DWR   vss   sr    sky130_fd_pr__model__parasitic__diode_ps2nw area=50 pj=28 off
 XMDR  dr    dr    vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

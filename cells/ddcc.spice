@@ -3,9 +3,10 @@
 * multiple-input bulk-driven DDCC with class-AB output
 * ----------------------------------------------------------------
 
-.subckt ddcc yp1 yp2 yn1 yn2 x xs ib vbg vcm vdd vss
-* xs is the far end of the x branch of well B. The level above ties it to x,
-* and a loop bench opens the loop there.
+.subckt ddcc yp1 yp2 yn1 yn2 x xs d1 d1s ib vbg vcm vdd vss
+* xs is the far end of the x branch of well B and d1s the gate of the FVF
+* shunt. The level above ties xs to x and d1s to d1, and a loop bench opens
+* the x loop and the FVF loop there.
 
 * ---------------------------------------------------------------- bias
 * PMOS unit W/L = 2/2 at 0.5 uA sits in moderate inversion, so ib stays
@@ -57,8 +58,8 @@ XM5B2 n5b  nb  vss  vss   sky130_fd_pr__nfet_01v8     w=2    l=20   ad=0.58   as
 * FVF shunt, two low-Vt units of 0.5 uA. The unit matches the pull-down,
 * so d1 sits at d2, and its V_GS (0.41 V to 0.55 V) keeps d1 inside the
 * window between the sink overdrive and S less the pair's V_DSsat.
-XM3A  s    d1  vss  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
-XM3B  s    d1  vss  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XM3A  s    d1s vss  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XM3B  s    d1s vss  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * FVF loop compensation, 0.3 pF on d1. Without it the local loop through
 * M1 and M3 has no phase margin near 20 MHz and the cell rings by itself.

@@ -207,8 +207,10 @@ figure here is a schematic figure.
 The LP noise at fast_hot holds 243 uVrms of estimated shot noise from the
 two wells of U1. Figure 1 (response.png) shows the four responses at typical
 from the same run. Above 100 kHz the outputs rise again near 230 kHz, where
-the output impedance of the vcm buffer peaks (bias_block bench); the band of
-the sensor ends at 20 kHz.
+the output impedance of the vcm buffer peaked in that run (bias_block bench).
+The buffer now runs at 3.6 uA and leaves a peak of about 3 dB near 270 kHz,
+which comes from node r. The rows hp_notch_peak and lp_stopband hold it and
+are pending. The band of the sensor ends at 20 kHz.
 
 
 5. Changes from the 1 V original

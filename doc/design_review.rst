@@ -141,8 +141,10 @@ whole-biquad runs. Table 2 lists the findings.
      - The in-place U1 return ratio held the filter's own two-integrator
        loop, so it was below unity at 10 Hz and rose through 0 dB at 13 kHz.
      - serious
-     - Node a is held at AC ground by 1 F in the loop bench.
-     - loop bench; the U1 figure stays printed as pm_u1_deg.
+     - Node a is held by 1 F to vss in the loop bench. A hold to vcm sent
+       TA1's current into the vcm buffer and made the U1 return ratio lead
+       by 267 deg, which the margin code now refuses.
+     - loop bench; test test_phase_margin_refuses_a_right_half_plane_pole.
    * - 3
      - Control-language names (x$cell.vprobe) and a setplot to a missing
        plot voided the loop and noise runs.
@@ -189,6 +191,14 @@ whole-biquad runs. Table 2 lists the findings.
      - minor
      - Comment corrected; both wells move together, so gain is unaffected.
      - none needed.
+   * - 9
+     - The vcm buffer output impedance peaked at 240 kOhm near 200 kHz and
+       lifted hp by 7.7 dB and notch by 6.8 dB above the band.
+     - serious
+     - Buffer tail and output stage at 400 nA and 3.2 uA, Cc of 2.5 pF. A
+       peak of about 3 dB near 270 kHz from node r remains.
+     - project rows hp_notch_peak and lp_stopband (resp bench), listed in
+       signoff/pending; vcm loop in row local_loop_phase_margin.
 
 3. Cases from a second reading of the plan
 ==========================================

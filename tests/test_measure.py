@@ -22,7 +22,7 @@ def biquad(frequency, f0, q, kind):
     s = 2j * math.pi * np.asarray(frequency)
     w0 = 2 * math.pi * f0
     denominator = s**2 + s * w0 / q + w0**2
-    numerator = {"lp": w0**2, "bp": s * w0 / q, "hp": s**2}[kind]
+    numerator = {"lp": w0**2, "bp": s * w0 / q, "hp": s**2, "notch": s**2 + w0**2}[kind]
     return numerator / denominator
 
 
@@ -252,15 +252,78 @@ def run_command(bench, folder):
                           env=environment, capture_output=True, text=True)
 
 
+def response_table(folder, f0=1e4, q=0.708, hp=None, notch=None):
+    columns = {"frequency": FREQUENCY}
+    for kind in ("lp", "bp", "hp", "notch"):
+        columns[f"v({kind})"] = biquad(FREQUENCY, f0, q, kind)
+    for kind, shape in (("hp", hp), ("notch", notch)):
+        if shape is not None:
+            columns[f"v({kind})"] = shape
+    columns["v(vsig)"] = np.ones_like(FREQUENCY) + 0j
+    write_table(folder / "resp.txt", columns)
+
+
 def test_command_resp(tmp_path):
-    write_table(tmp_path / "resp.txt", {"frequency": FREQUENCY, "v(lp)": biquad(FREQUENCY, 1e4, 0.708, "lp"),
-                                        "v(bp)": biquad(FREQUENCY, 1e4, 0.708, "bp"),
-                                        "v(vsig)": np.ones_like(FREQUENCY) + 0j})
+    response_table(tmp_path)
     result = run_command("resp", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["f0_khz"]) == pytest.approx(10.0, rel=2e-3)
     assert float(figures["q"]) == pytest.approx(0.708, rel=5e-3)
+    assert float(figures["lp_atten_db"]) == pytest.approx(52.04, abs=0.02)
+    assert abs(float(figures["peak_db"])) < 0.01
+
+
+# ---------------------------------------------------------------- response shape
+def test_gain_at_known():
+    lp = biquad(FREQUENCY, 1e4, 0.708, "lp")
+    expected = -10 * math.log10((1 - 400) ** 2 + (20 / 0.708) ** 2)
+    assert measure.gain_db_at(FREQUENCY, lp, 200e3) == pytest.approx(expected, abs=0.01)
+    assert measure.gain_db_at(FREQUENCY, biquad(FREQUENCY, 2e4, 0.708, "lp"), 200e3) > expected + 10
+
+
+def test_peak_known_at_the_edge_and_inside():
+    # Q = 2 at 10 kHz peaks below the band edge, so the edge value of 2.04 dB is the largest above it
+    edge = 20 * math.log10(4 / math.sqrt(9 + 1))
+    assert measure.peak_gain_db(FREQUENCY, biquad(FREQUENCY, 1e4, 2.0, "hp"), 20e3) == pytest.approx(edge, abs=0.01)
+    # at 30 kHz the peak of Q / sqrt(1 - 1 / (4 Q^2)) lies inside
+    inside = 20 * math.log10(2 / math.sqrt(1 - 1 / 16))
+    assert measure.peak_gain_db(FREQUENCY, biquad(FREQUENCY, 3e4, 2.0, "hp"), 20e3) == pytest.approx(inside, abs=0.05)
+
+
+def test_resp_takes_the_larger_peak_in_both_orders(tmp_path):
+    bump = 1 + 0.3 * biquad(FREQUENCY, 2e5, 4.0, "bp")
+    for hp_shape, notch_shape in ((bump, None), (None, bump)):
+        hp = biquad(FREQUENCY, 1e4, 0.708, "hp") * (bump if hp_shape is not None else 1)
+        notch = biquad(FREQUENCY, 1e4, 0.708, "notch") * (bump if notch_shape is not None else 1)
+        response_table(tmp_path, hp=hp, notch=notch)
+        figures = measure.bench_resp(tmp_path)
+        assert figures["peak_db"] == pytest.approx(20 * math.log10(1.3), abs=0.05)
+        assert figures["peak_db"] == max(figures["hp_peak_db"], figures["notch_peak_db"])
+        assert min(figures["hp_peak_db"], figures["notch_peak_db"]) < 0.1
+
+
+def test_response_shape_refuses_garbage():
+    hp = biquad(FREQUENCY, 1e4, 0.708, "hp")
+    with pytest.raises(MeasureError):
+        measure.peak_gain_db(FREQUENCY[FREQUENCY < 1e5], hp[FREQUENCY < 1e5], 20e3)
+    with pytest.raises(MeasureError):
+        measure.gain_db_at(FREQUENCY, hp, 2e6)
+    with pytest.raises(MeasureError):
+        measure.gain_db_at(FREQUENCY, hp[:-3], 200e3)
+    broken = hp.copy()
+    broken[300] = complex("nan")
+    with pytest.raises(MeasureError):
+        measure.peak_gain_db(FREQUENCY, broken, 20e3)
+
+
+def test_resp_fails_without_the_notch(tmp_path):
+    response_table(tmp_path)
+    table = measure.read_table(tmp_path / "resp.txt")
+    del table["v(notch)"]
+    write_table(tmp_path / "resp.txt", table)
+    with pytest.raises(MeasureError):
+        measure.bench_resp(tmp_path)
 
 
 def test_command_qstep_both_orders(tmp_path):
@@ -300,14 +363,55 @@ def test_tian_refuses_a_dead_probe():
         measure.tian_return_ratio([1.0], [0.0], [0.5])
 
 
+def write_loop(folder, probe, frequency, loop):
+    driver, load, into_load = probe_runs(loop, 1e-3, 1e9)
+    write_table(folder / f"loop_{probe}_v.txt", {"frequency": frequency, "driver": driver, "load": load})
+    write_table(folder / f"loop_{probe}_i.txt", {"frequency": frequency, "into_load": into_load})
+
+
+X_PROBES = ("x_u1", "x_u2", "x_u3")
+LOCAL_PROBES = ("d1_u1", "d1_u2", "d1_u3", "vcm", "vbg")
+
+
 def test_command_loop_picks_the_least_margin(tmp_path):
     frequency = np.logspace(0, 8, 801)
     for order in ((30e3, 1e6, 100e3), (1e6, 100e3, 30e3)):
-        for cell, pole2 in zip(("u1", "u2", "u3"), order):
-            driver, load, into_load = probe_runs(two_pole(frequency, 1000, 100, pole2), 1e-3, 1e9)
-            write_table(tmp_path / f"loop_{cell}_v.txt", {"frequency": frequency, "driver": driver, "load": load})
-            write_table(tmp_path / f"loop_{cell}_i.txt", {"frequency": frequency, "into_load": into_load})
+        for probe, pole2 in zip(X_PROBES, order):
+            write_loop(tmp_path, probe, frequency, two_pole(frequency, 1000, 100, pole2))
+        for probe in LOCAL_PROBES:
+            write_loop(tmp_path, probe, frequency, two_pole(frequency, 1000, 100, 3e6))
         assert measure.bench_loop(tmp_path)["pm_deg"] == pytest.approx(exact_margin(1000, 100, 30e3), abs=0.3)
+
+
+def test_command_loop_keeps_the_local_loops_apart(tmp_path):
+    frequency = np.logspace(0, 8, 801)
+    for probe in X_PROBES:
+        write_loop(tmp_path, probe, frequency, two_pole(frequency, 1000, 100, 3e6))
+    for order in ((30e3, 1e6, 300e3, 3e6, 100e3), (100e3, 3e6, 300e3, 1e6, 30e3)):
+        for probe, pole2 in zip(LOCAL_PROBES, order):
+            write_loop(tmp_path, probe, frequency, two_pole(frequency, 1000, 100, pole2))
+        figures = measure.bench_loop(tmp_path)
+        assert figures["pm_local_deg"] == pytest.approx(exact_margin(1000, 100, 30e3), abs=0.3)
+        assert figures["pm_deg"] == pytest.approx(exact_margin(1000, 100, 3e6), abs=0.3)
+        assert figures["pm_vcm_deg"] >= figures["pm_local_deg"]
+
+
+def test_command_loop_fails_on_a_missing_probe(tmp_path):
+    frequency = np.logspace(0, 8, 801)
+    for probe in X_PROBES + LOCAL_PROBES:
+        write_loop(tmp_path, probe, frequency, two_pole(frequency, 1000, 100, 3e6))
+    (tmp_path / "loop_vbg_i.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.bench_loop(tmp_path)
+
+
+def test_command_loop_refuses_a_leading_loop(tmp_path):
+    frequency = np.logspace(0, 8, 801)
+    for probe in X_PROBES + LOCAL_PROBES:
+        write_loop(tmp_path, probe, frequency, two_pole(frequency, 1000, 100, 3e6))
+    write_loop(tmp_path, "d1_u2", frequency, right_half_plane(frequency))
+    with pytest.raises(MeasureError, match="fvf_u2"):
+        measure.bench_loop(tmp_path)
 
 
 def test_command_fails_on_missing_folder():
@@ -436,9 +540,7 @@ def test_noise_needs_the_temperature(tmp_path, monkeypatch):
 
 
 def test_command_refuses_a_transient_operating_point(tmp_path):
-    write_table(tmp_path / "resp.txt", {"frequency": FREQUENCY, "v(lp)": biquad(FREQUENCY, 1e4, 0.708, "lp"),
-                                        "v(bp)": biquad(FREQUENCY, 1e4, 0.708, "bp"),
-                                        "v(vsig)": np.ones_like(FREQUENCY) + 0j})
+    response_table(tmp_path)
     (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Transient op started\n")
     assert run_command("resp", tmp_path).returncode == 1
 
@@ -453,16 +555,62 @@ def test_bpthd_takes_the_worse_code_in_both_orders(tmp_path):
         assert measure.bench_bpthd(tmp_path)["bp_thd_pct"] == pytest.approx(3.0, rel=1e-2)
 
 
-def test_phase_margin_reads_a_leading_return_ratio_modulo_360():
-    # the same crossing, reached once straight and once after a full turn of lead
+def right_half_plane(frequency):
+    """Return ratio with a right-half-plane pole at 100 Hz and a zero at 1 kHz: it leads by up to 180 deg."""
+    s = 2j * math.pi * np.asarray(frequency)
+    w = 2 * math.pi
+    return 1000 * (1 + s / (w * 1e3)) / ((1 - s / (w * 100)) * (1 + s / (w * 1e6)) * (1 + s / (w * 3e6)))
+
+
+def test_phase_margin_refuses_a_right_half_plane_pole():
+    frequency = np.logspace(0, 9, 901)
+    loop = right_half_plane(frequency)
+    assert abs(loop[0]) > 1 and abs(loop[-1]) < 1
+    with pytest.raises(MeasureError, match="right-half-plane"):
+        measure.phase_margin(frequency, loop)
+
+
+def test_phase_margin_refuses_a_full_turn_of_lead():
+    # the same crossing, reached after a full turn of lead, would read as stable modulo 360 deg
     frequency = np.logspace(0, 8, 801)
     loop = two_pole(frequency, 1000, 100, 300e3)
-    lagging = measure.phase_margin(frequency, loop)
     turn = 2 * np.pi * np.clip(np.log10(frequency / 1e4) / np.log10(5), 0, 1)
-    leading = loop * np.exp(1j * turn)
-    assert np.degrees(np.unwrap(np.angle(leading)))[-1] > np.degrees(np.unwrap(np.angle(loop)))[-1] + 300
-    assert measure.phase_margin(frequency, leading) == pytest.approx(lagging, abs=0.5)
-    assert lagging == pytest.approx(exact_margin(1000, 100, 300e3), abs=0.3)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, loop * np.exp(1j * turn))
+
+
+def test_phase_margin_allows_a_lead_under_90_deg():
+    # a zero at 1 kHz lifts the phase by about 80 deg before the second pole at 100 kHz takes it back
+    frequency = np.logspace(0, 9, 901)
+    s = 2j * math.pi * frequency
+    loop = two_pole(frequency, 10, 1e3, 100e3) * (1 + s / (2 * math.pi * 20)) * 0.1
+    margin, crossing = measure.loop_margin(frequency, loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    assert 70 < np.max(phase - phase[0]) < 90
+    exact = np.interp(0.0, -20 * np.log10(np.abs(loop[500:])), phase[500:]) + 180
+    assert margin == pytest.approx(exact, abs=0.5)
+    assert abs(loop[np.searchsorted(frequency, crossing)]) == pytest.approx(1.0, abs=0.05)
+
+
+def test_loop_margin_known_with_crossing():
+    frequency = np.logspace(0, 8, 801)
+    margin, crossing = measure.loop_margin(frequency, two_pole(frequency, 1000, 100, 100e3))
+    assert margin == pytest.approx(exact_margin(1000, 100, 100e3), abs=0.3)
+    assert abs(two_pole(crossing, 1000, 100, 100e3)) == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "zero"])
+def test_phase_margin_refuses_a_garbled_return_ratio(damage):
+    frequency = np.logspace(0, 8, 801)
+    loop = two_pole(frequency, 1000, 100, 100e3)
+    if damage == "nan":
+        loop[400] = complex("nan")
+    elif damage == "short":
+        loop = loop[:-1]
+    else:
+        loop[300] = 0
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, loop)
 
 
 @pytest.mark.parametrize("log, passes", [
