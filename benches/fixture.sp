@@ -65,3 +65,7 @@ cnotch notch 0 0.5p
 .nodeset v(xdut.xu1.xddcc.s)={vdd/2} v(xdut.xu1.d1)=0.48 v(xdut.xu1.xddcc.d2)=0.48 v(xdut.xu1.xddcc.gp)={vdd-0.57}
 + v(xdut.xu2.xddcc.s)={vdd/2} v(xdut.xu2.d1)=0.48 v(xdut.xu2.xddcc.d2)=0.48 v(xdut.xu2.xddcc.gp)={vdd-0.57}
 + v(xdut.xu3.xddcc.s)={vdd/2} v(xdut.xu3.d1)=0.48 v(xdut.xu3.xddcc.d2)=0.48 v(xdut.xu3.xddcc.gp)={vdd-0.57}
+* Without the vcm buffer guesses, every other solve of the loop bench fell
+* back to a transient point at slow_cold.
+.nodeset v(xdut.xbias.xbulk.mid)={vdd/2} v(xdut.xbias.xbulk.t1)={vdd/2-0.5}
++ v(xdut.xbias.xbulk.o1)={vdd-0.5} v(xdut.xbias.xbulk.oa)={vdd-0.52}

@@ -5,8 +5,8 @@ loop: return ratio of every feedback loop in place
 * The two wrappers ddccta and bias_loops are given here with a probe at each
 * tie that they make, so every loop is opened with its real loads while the
 * biquad wiring is the product's own. Each probe points from the driving node
-* to the sense port, because the other way round the operating point fails
-* to converge in about half of the solves.
+* to the sense port. The x probe turned the other way round failed to
+* converge in about half of the solves.
 .param fcode = 19
 .param qcode = 16
 vsig vsig vsrc_dc dc 0 ac 0

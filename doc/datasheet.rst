@@ -291,6 +291,34 @@ artefact of the simulator: at slow_cold the wells sit about 150 mV below the
 mean of their inputs. At 85 C the pA leakage of the junctions sets the wells
 and the artefact is small.
 
+Each feedback loop is opened for the loop bench at a tie that the level above
+its leaf cell makes, as table 4 lists. The bench defines those two wrappers
+again with a Tian probe in each tie, so every return ratio is taken in place
+with its real loads. For the DDCC loops node a is held to vss by 1 F, which
+keeps the filter's own loop out. For the vcm and vbg loops that hold is
+lowered to 1 fF, because with a held lp integrates every move of vcm and the
+supply current it draws comes back to the buffer through the half-supply
+divider.
+
+.. list-table:: Table 4. Loop break points
+   :header-rows: 1
+
+   * - Loop
+     - Leaf cell ports
+     - Tied in
+   * - DDCC x loop (U1, U2, U3)
+     - x (class-AB output) and xs (well-B capacitor of x)
+     - ddccta
+   * - FVF loop (U1, U2, U3)
+     - d1 (pair drain) and d1s (gates of the FVF shunt M3)
+     - ddccta
+   * - vcm buffer
+     - vcm (output) and vcms (inverting input)
+     - bias_loops
+   * - vbg replica loop
+     - vbg (output) and vbgs (replica gate)
+     - bias_loops
+
 BSIM4 gives source and drain junctions no shot noise. The noise bench reads
 the current and voltage of every junction in the six input wells at the
 operating point, takes the transimpedance from each well to lp, and adds

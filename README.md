@@ -65,7 +65,7 @@ make check    # pytest, then signoff run signoff/biquad.toml, then the open list
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file: ddcc, ta, tune_bank, bulk_bias (leaf cells), ddccta and biquad (levels above) |
+| cells/ | one block a file: ddcc, ta, tune_bank, bulk_bias (leaf cells), ddccta, bias_loops and biquad (levels above) |
 | benches/ | ngspice decks of every row, the block benches, and measure.py, which turns their tables into figures |
 | signoff/ | biquad.limits.toml (copy of the locked rows), biquad.toml (benches and project rows), pending (open items) |
 | tests/ | pytest of measure.py, cases/ (inputs written here), faults/ (planted faults) |
