@@ -9,6 +9,8 @@ bpthd: BP distortion at f0
 vsig vsig vsrc_dc dc 0 sin(0 75m 10k)
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/ddcc_wells.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 
 .control

@@ -18,7 +18,7 @@ let x_offset_mv  = 1000*(v(x) - v(vcm))
 let s_v          = v(xdut.s)
 let wella_v      = v(wella)
 let wellb_v      = v(wellb)
-let d1_v         = v(xdut.d1)
+let d1_v         = v(d1)
 let d2_v         = v(xdut.d2)
 let gp_v         = v(xdut.gp)
 let vbg_v        = v(vbg)

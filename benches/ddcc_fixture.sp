@@ -4,6 +4,7 @@
 * Included by the DDCC block benches after they set vydc.
 
 .include ../cells/ddccta.spice
+.include ../cells/ddcc_wells.spice
 
 * ---------------------------------------------------------------- supplies and bias
 vsupply  vdd 0   {vdd}

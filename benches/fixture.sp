@@ -86,3 +86,7 @@ cnotch notch 0 0.5p
 .nodeset v(xdut.xu1.xddcc.ma1)={vdd/2} v(xdut.xu1.xddcc.ma2)={vdd/2} v(xdut.xu1.xddcc.ma3)={vdd/2} v(xdut.xu1.xddcc.mb1)={vdd/2} v(xdut.xu1.xddcc.mb2)={vdd/2} v(xdut.xu1.xddcc.mb3)={vdd/2}
 + v(xdut.xu2.xddcc.ma1)={vdd/2} v(xdut.xu2.xddcc.ma2)={vdd/2} v(xdut.xu2.xddcc.ma3)={vdd/2} v(xdut.xu2.xddcc.mb1)={vdd/2} v(xdut.xu2.xddcc.mb2)={vdd/2} v(xdut.xu2.xddcc.mb3)={vdd/2}
 + v(xdut.xu3.xddcc.ma1)={vdd/2} v(xdut.xu3.xddcc.ma2)={vdd/2} v(xdut.xu3.xddcc.ma3)={vdd/2} v(xdut.xu3.xddcc.mb1)={vdd/2} v(xdut.xu3.xddcc.mb2)={vdd/2} v(xdut.xu3.xddcc.mb3)={vdd/2}
+* Without the vcm buffer guesses, every other solve of the loop bench fell
+* back to a transient point at slow_cold.
+.nodeset v(xdut.xbias.xbulk.mid)={vdd/2} v(xdut.xbias.xbulk.t1)={vdd/2-0.5}
++ v(xdut.xbias.xbulk.o1)={vdd-0.5} v(xdut.xbias.xbulk.oa)={vdd-0.52}

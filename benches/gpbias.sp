@@ -7,6 +7,8 @@ gpbias: pull-up current against leakage into the pull-up gate
 vsig vsig vsrc_dc dc 0
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/ddcc_wells.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 
 * One amp of AC into every pull-up gate at 1 mHz gives the DC resistance

@@ -8,6 +8,8 @@
 vsig vsig vsrc_dc dc 0 ac 1
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/ddcc_wells.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 
 * ------------------------------------------------------------ well injection
@@ -36,7 +38,7 @@ op
 * read an extracted cell.
 foreach cell u1 u2 u3
   foreach well a b
-    let current = @d.xdut.x{$cell}.dw{$well}[id]
+    let current = @d.xdut.x{$cell}.xwells.dw{$well}[id]
     let bias = v(xdut.x{$cell}.xddcc.s) - v(xdut.x{$cell}.well{$well})
     echo "current voltage" > noise_junctions_{$cell}{$well}.txt
     echo "$&current $&bias" >> noise_junctions_{$cell}{$well}.txt

@@ -10,6 +10,8 @@ recovery: cold power-up with the settle pin held, then released
 vsig vsig vsrc_dc dc 0 sin(0 75m 1k)
 .include fixture.sp
 .include ../cells/ddccta.spice
+.include ../cells/ddcc_wells.spice
+.include ../cells/bias_loops.spice
 .include ../cells/biquad.spice
 .param supply_start   = 0
 .param supply_ramp    = 100u

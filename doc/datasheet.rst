@@ -221,8 +221,10 @@ figure here is a schematic figure.
 The LP noise at fast_hot holds 243 uVrms of estimated shot noise from the
 two wells of U1. Figure 1 (response.png) shows the four responses at typical
 from the same run. Above 100 kHz the outputs rise again near 230 kHz, where
-the output impedance of the vcm buffer peaks (bias_block bench); the band of
-the sensor ends at 20 kHz.
+the output impedance of the vcm buffer peaked in that run (bias_block bench).
+The buffer now runs at 3.6 uA and leaves a peak of about 3 dB near 270 kHz,
+which comes from node r. The rows hp_notch_peak and lp_stopband hold it and
+are pending. The band of the sensor ends at 20 kHz.
 
 
 5. Changes from the 1 V original
@@ -306,6 +308,34 @@ measures the tracking error from a 1 kHz tone, as the wells behave in
 silicon after a power-up. The recovery bench runs the whole biquad from
 discharged capacitors through a 100 us supply ramp with settle held for
 1 ms.
+
+Each feedback loop is opened for the loop bench at a tie that the level above
+its leaf cell makes, as table 4 lists. The bench defines those two wrappers
+again with a Tian probe in each tie, so every return ratio is taken in place
+with its real loads. For the DDCC loops node a is held to vss by 1 F, which
+keeps the filter's own loop out. For the vcm and vbg loops that hold is
+lowered to 1 fF, because with a held lp integrates every move of vcm and the
+supply current it draws comes back to the buffer through the half-supply
+divider.
+
+.. list-table:: Table 4. Loop break points
+   :header-rows: 1
+
+   * - Loop
+     - Leaf cell ports
+     - Tied in
+   * - DDCC x loop (U1, U2, U3)
+     - x (class-AB output) and xs (well-B capacitor of x)
+     - ddccta
+   * - FVF loop (U1, U2, U3)
+     - d1 (pair drain) and d1s (gates of the FVF shunt M3)
+     - ddccta
+   * - vcm buffer
+     - vcm (output) and vcms (inverting input)
+     - bias_loops
+   * - vbg replica loop
+     - vbg (output) and vbgs (replica gate)
+     - bias_loops
 
 BSIM4 gives source and drain junctions no shot noise. At DC the forward
 junctions of a well carry what its n-well diode leaks, so the noise bench
