@@ -140,24 +140,4 @@ XMR2  nr1  gr   ib   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.9  l=20   ad=0.261  as
 * unity gain near 0.95 MHz with 63 deg at fast_hot
 XCC1  d2   gp  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCC2  d2   x   sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
-
-* ---------------------------------------------------------------- wire estimates
-* top-plate wiring of the wells and short local nets
-CWA   wella vss 5f
-CWB   wellb vss 5f
-CWS   s     vss 3f
-CWD1  d1    vss 2f
-CWD2  d2    vss 3f
-CWGP  gp    vss 2f
-CWNB  nb    vss 2f
-
-* MIM bottom plates on metal 3, about 35 aF/um2 to the substrate
-CPY1  yp1   vss 17f
-CPY2  yp2   vss 17f
-CPY3  vcm   vss 17f
-CPN1  yn1   vss 17f
-CPN2  yn2   vss 17f
-CPX   x     vss 22f
-CPGP  gp    vss 17f
-
 .ends ddcc

@@ -129,14 +129,4 @@ XMQ1B   on_source1_mid  pgate_on  vdd             vdd  sky130_fd_pr__pfet_01v8  
 XMQ1T   on              pgate_on  on_source1_mid  vdd  sky130_fd_pr__pfet_01v8      w=60   l=0.4   ad=17.4   as=17.4   pd=120.6   ps=120.6
 XMQ2B   on_source2_mid  pgate_on  vdd             vdd  sky130_fd_pr__pfet_01v8      w=60   l=2.9   ad=17.4   as=17.4   pd=120.6   ps=120.6
 XMQ2T   on              pgate_on  on_source2_mid  vdd  sky130_fd_pr__pfet_01v8      w=60   l=0.4   ad=17.4   as=17.4   pd=120.6   ps=120.6
-
-* ---------------------------------------------------------------- wire estimates
-CWSP   source_p  vss  3f
-CWSN   source_n  vss  3f
-CWM    middle    vss  2f
-CWDP   drain_p   vss  5f
-CWDN   drain_n   vss  5f
-CWQ    pgate_on  vss  4f
-CWI    iset      vss  3f
-CWC    ncas      vss  3f
 .ends ta
