@@ -6,11 +6,15 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# The layout needs the klayout module, which the EDA Python carries.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
 CONFIG  := signoff/biquad.toml
+CONFIGS := signoff/biquad.toml signoff/ddccta.toml
 BENCHES := resp tune qstep thd noise power well loop
 CORNER  ?= typical
 
-.PHONY: all deps test check typical pending clean
+.PHONY: all deps layout test check typical pending clean
 
 all: typical
 
@@ -22,6 +26,10 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# ------------------------------------------------------------ layout
+layout:
+	$(LAYOUT_PYTHON) layout/ddccta.py
+
 # ------------------------------------------------------------ typical figures
 typical: deps
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
@@ -30,11 +38,16 @@ typical: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-check: test
-	@signoff run $(CONFIG) | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
+check: test layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+		log=build/signoff-$$(basename $$config .toml).log; \
+		signoff run $$config | tee $$log; run=$${PIPESTATUS[0]}; \
+		last=$$(tail -n 1 $$log); \
+		case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$run -eq 0 ] || status=1 ;; *) status=1 ;; esac; \
+	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
-	last=$$(tail -n 1 build/signoff.log); \
-	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) exit 1 ;; esac
+	exit $$status
 
 pending:
 	@cat signoff/pending

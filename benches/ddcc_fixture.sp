@@ -30,6 +30,7 @@ rsrc_yn2 yn2s yn2 10k
 * bias of the top f0 code (64 units of 5.26 nA), both outputs to vss
 xdut yp1 yp2 yn1 yn2 x x vcm 0 0 ib iset_load vbg vcm 0 vdd 0 ddccta
 iload iset_load 0 337n
+.include ../cells/ddccta.spice
 
 * 0.5 pF output pin load
 xcload x   0   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

@@ -59,7 +59,7 @@ make          # Python environment, then every biquad bench at typical with its 
 make check    # pytest, then signoff run signoff/biquad.toml, then the open list
 ```
 
-`make check` is the test command, and `.ci/run` calls it on a clean clone. It fails on SIGNOFF FAIL or ERROR and passes on PASS or OPEN. `make CORNER=slow_cold` runs the typical set at another corner.
+`make check` is the test command, and `.ci/run` calls it on a clean clone. It draws the layout (`make layout`, with the EDA Python in $PYTHON_EXE), then runs signoff on biquad.toml and ddccta.toml. It fails on SIGNOFF FAIL or ERROR of either and passes on PASS or OPEN. `make CORNER=slow_cold` runs the typical set at another corner.
 
 ## Layout of the repository
 
@@ -67,11 +67,11 @@ make check    # pytest, then signoff run signoff/biquad.toml, then the open list
 |---|---|
 | cells/ | one block a file: ddcc, ta, tune_bank, bulk_bias (leaf cells), ddccta and biquad (levels above) |
 | benches/ | ngspice decks of every row, the block benches, and measure.py, which turns their tables into figures |
-| signoff/ | biquad.limits.toml (copy of the locked rows), biquad.toml (benches and project rows), pending (open items) |
-| layout/ | drawing frame of the DDCCTA on the kit's layers (klayout.db) |
+| signoff/ | biquad.limits.toml and ddccta.limits.toml (copies of the locked rows), biquad.toml (benches and project rows), ddccta.toml (DRC, LVS and extraction of the drawn cells), pending (open items) |
+| layout/ | ddccta.py, which draws the DDCC and the TA on the kit's layers (klayout.db), and plot.py, which makes doc/ddccta_layout.png |
 | tests/ | pytest of measure.py, cases/ (inputs written here), faults/ (planted faults) |
 | doc/ | datasheet, design review, design notes, plots |
 
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason. Among them are the LP noise at fast_hot, the drawn DDCCTA and its analog configuration, the Verilog-A model and its bench, the planted layout and model faults, and a cold power-up recovery.
+signoff/pending lists what is not met or not built, each with its reason. Among them are the LP noise at fast_hot, the DDCC gain with one input 0.3 V above its well, the biquad on the drawn DDCCTA, the Verilog-A model and its bench, the planted model fault, and a cold power-up recovery.
