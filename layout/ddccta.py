@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# ddccta.py  drawing frame of the DDCCTA on SKY130 layers
+# ddccta.py  drawn DDCC and TA on SKY130 layers
 # ----------------------------------------------------------------------------
 import math
 import os
