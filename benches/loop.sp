@@ -22,7 +22,7 @@ chold xdut.a 0 1
 * ------------------------------------------------------------ probed wrappers
 .subckt ddccta yp1 yp2 yn1 yn2 x tp tn op on ib iset vbg vcm settle vdd vss
 xddcc     yp1 yp2 yn1 yn2 x xs d1 d1s wella wellb ib vbg vcm settle vdd vss ddcc
-xwells    yp1 yp2 yn1 yn2 x wella wellb vcm vdd vss ddcc_wells
+xwells    wella wellb vdd vss ddcc_wells
 vprobe_x  x   xs  dc 0 ac 0
 iprobe_x  0   x   dc 0 ac 0
 vprobe_d1 d1  d1s dc 0 ac 0

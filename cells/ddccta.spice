@@ -4,5 +4,5 @@
 .subckt ddccta yp1 yp2 yn1 yn2 x tp tn op on ib iset vbg vcm settle vdd vss
 xddcc yp1 yp2 yn1 yn2 x x d1 d1 wella wellb ib vbg vcm settle vdd vss ddcc
 xta   tp tn op on iset vdd vss ta
-xwells yp1 yp2 yn1 yn2 x wella wellb vcm vdd vss ddcc_wells
+xwells wella wellb vdd vss ddcc_wells
 .ends ddccta
