@@ -340,7 +340,11 @@ test or run that covers it. No limit was eased.
      - Drawing before the repair would redraw the bias, sinks and TA
        outputs; the settle pin was left open.
      - serious
-     - Sizes frozen with the settle pin before any device was drawn.
+     - Drawing began from the sizes of the repaired cell with its settle
+       pin. The settle switches changed once more while the cell was drawn
+       (transmission gates to PMOS only, finding A1) and were redrawn. The
+       crossings ran beside the drawing on the first repaired cell, so the
+       table did not exist before the first device was drawn.
      - crossings table; layout of the DDCCTA.
    * - P5
      - The class-AB bias, the pseudo-resistor change and the settle pin

@@ -115,7 +115,10 @@ The .noise part above still holds the shot noise of the well diodes
 themselves (113 uVrms at 0.5 pF). Of the rest, the three TAs give about
 185 uVrms and the pair and sinks of U1 about 126 uVrms, and neither depends
 on CB. CB = 1.0 pF is chosen: it meets the 270 uVrms target with the shot
-noise counted and keeps the f0 shift below 5 % with K = 4. Node r then
+noise counted and keeps the f0 shift below 5 % with K = 4. The drawn pair
+wells came out larger than this estimate (484 um2 and 152 um of edge, two
+islands a device, against 160 um2 and 60 um), which raises the well leakage
+about 2.7 times and the shot term about 1.6 times. Node r then
 carries two CB in series with their wells (about 1.3 pF) plus about 0.3 pF
 of TA devices, about 1.6 pF against the 1 pF of the first budget. By hand
 the f0 shift is C_r / (2 K C) (1 / Q1^2 - 1 / Q2^2) = 3.5 %, so the budget

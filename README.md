@@ -51,12 +51,15 @@ The project needs these tools on the PATH, all present on the machine it was bui
 | ngspice 45 | every simulation |
 | SKY130 (sky130A) under $PDK_ROOT | device models |
 | python3 with venv | measurement code and tests (numpy, scipy, pytest, matplotlib from PyPI) |
+| $PYTHON_EXE with the klayout module | the layout script |
+| Magic, netgen, KLayout | DRC, LVS and extraction inside signoff |
 
 Two commands do everything on a fresh machine:
 
 ```
 make          # Python environment, then every biquad bench at typical with its figures
-make check    # pytest, then signoff run signoff/biquad.toml, then the open list
+make check    # pytest, the layout, signoff run on biquad.toml and ddccta.toml, then the open list
+make crossings  # every biquad and block bench at the crossings of the ranges (long, outside CI)
 ```
 
 `make check` is the test command, and `.ci/run` calls it on a clean clone. It draws the layout (`make layout`, with the EDA Python in $PYTHON_EXE), then runs signoff on biquad.toml and ddccta.toml. It fails on SIGNOFF FAIL or ERROR of either and passes on PASS or OPEN. `make CORNER=slow_cold` runs the typical set at another corner.
@@ -65,7 +68,7 @@ make check    # pytest, then signoff run signoff/biquad.toml, then the open list
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file: ddcc, ta, tune_bank, bulk_bias (leaf cells), ddccta, bias_loops and biquad (levels above) |
+| cells/ | one block a file: ddcc, ta, tune_bank, bulk_bias (leaf cells), ddccta, ddcc_wells, bias_loops and biquad (levels above) |
 | benches/ | ngspice decks of every row, the block benches, and measure.py, which turns their tables into figures |
 | signoff/ | biquad.limits.toml and ddccta.limits.toml (copies of the locked rows), biquad.toml (benches and project rows), ddccta.toml (DRC, LVS and extraction of the drawn cells), pending (open items) |
 | layout/ | ddccta.py, which draws the DDCC and the TA on the kit's layers (klayout.db), and plot.py, which makes doc/ddccta_layout.png |
@@ -74,4 +77,4 @@ make check    # pytest, then signoff run signoff/biquad.toml, then the open list
 
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason. Among them are the LP noise at fast_hot, the DDCC gain with one input 0.3 V above its well, the biquad on the drawn DDCCTA, the Verilog-A model and its bench, the planted model fault, and a cold power-up recovery.
+signoff/pending lists what is not met or not built, each with its reason. Among them are the DDCC x offset under mismatch (out of reach with this input network), the DDCC tracking with x swinging 0.3 V when hot, the response above the band, the Verilog-A model and its bench, and the planted model fault.
