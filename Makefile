@@ -10,7 +10,7 @@ CONFIG  := signoff/biquad.toml
 BENCHES := resp tune qstep thd noise power well loop
 CORNER  ?= typical
 
-.PHONY: all deps test check typical pending clean
+.PHONY: all deps test check typical crossings pending clean
 
 all: typical
 
@@ -25,6 +25,14 @@ $(VENV)/.done: requirements.txt
 # ------------------------------------------------------------ typical figures
 typical: deps
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# ------------------------------------------------------------ crossings
+# Every run is recorded under build/crossings, and a run that fails does not
+# stop the others; the target fails afterwards if any run exited non-zero.
+crossings: deps
+	@$(PYTHON) benches/crossings.py run --jobs 4; status=$$?; \
+	$(PYTHON) benches/crossings.py table | tee build/crossings/table.txt; \
+	exit $$status
 
 # ------------------------------------------------------------ sign-off
 test: deps

@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# crossings.py  benches at the process, supply and temperature crossings
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/biquad.toml"
+OUT = Path("build/crossings")
+PASSIVE_CONFIG = OUT / "passive.toml"
+
+
+# ---------------------------------------------------------------- crossings
+# name: (locked corner it starts from, process, temp, vdd, res and cap)
+# A crossing with its own res and cap is a corner of the passive
+# configuration, because --at moves only temperature and supply.
+CROSSINGS = {
+    "ss_hot_low":      ("slow_cold", "ss", 85, 1.6, None),
+    "ss_hot_high":     ("slow_cold", "ss", 85, 1.95, None),
+    "ss_cold_high":    ("slow_cold", "ss", -40, 1.95, None),
+    "ff_cold_low":     ("fast_hot", "ff", -40, 1.6, None),
+    "ff_cold_high":    ("fast_hot", "ff", -40, 1.95, None),
+    "ff_hot_low":      ("fast_hot", "ff", 85, 1.6, None),
+    "tt_cold":         ("typical", "tt", -40, 1.8, None),
+    "tt_hot":          ("typical", "tt", 85, 1.8, None),
+    "ff_passive_high": ("ff_passive_high", "ff", 27, 1.8, "high"),
+    "ss_passive_low":  ("ss_passive_low", "ss", 27, 1.8, "low"),
+    "ss_cold_low":     ("slow_cold", "ss", -40, 1.6, None),
+    "ff_hot_high":     ("fast_hot", "ff", 85, 1.95, None),
+}
+
+# ---------------------------------------------------------------- benches
+# Run order: resp first, the block benches next because they take seconds,
+# then the other biquad benches from the shortest to the longest.
+BIQUAD = ["resp", "well", "lowcode", "power", "qmatch", "tune", "qstep", "qhigh",
+          "loop", "noise", "kick", "thd", "bpthd"]
+BLOCKS = ["ddcc_gain", "ta_block", "bias_block", "bank_codes"]
+ORDER = ["resp"] + BLOCKS + BIQUAD[1:]
+
+# Mismatch rows are cut to one sample, so qmatch and lowcode run once.
+SAMPLED = {"qmatch", "lowcode"}
+
+
+def passive_config():
+    lines = [f'include = "{CONFIG}"', ""]
+    for name, (_, process, temp, vdd, passives) in CROSSINGS.items():
+        if passives is None:
+            continue
+        lines += ["[[corner]]",
+                  f'name    = "{name}"',
+                  f'process = "{process}"',
+                  f"vdd     = {vdd}",
+                  f"temp    = {temp}",
+                  f'res     = "{passives}"',
+                  f'cap     = "{passives}"',
+                  ""]
+    return "\n".join(lines)
+
+
+def command(bench, crossing):
+    corner, _, temp, vdd, passives = CROSSINGS[crossing]
+    arguments = ["signoff", "sim"]
+    if passives is None:
+        arguments += [CONFIG, bench, "--corner", corner, "--at", f"temp={temp}", "--at", f"vdd={vdd}"]
+    else:
+        arguments += [str(PASSIVE_CONFIG), bench, "--corner", corner]
+    if bench in SAMPLED:
+        arguments += ["--samples", "1"]
+    arguments += ["-j", "1", "--out", str(OUT / crossing / bench)]
+    return arguments
+
+
+# ---------------------------------------------------------------- running
+def run_one(bench, crossing):
+    arguments = command(bench, crossing)
+    log = OUT / crossing / f"{bench}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    with open(log, "w") as stream:
+        stream.write("command: " + " ".join(arguments) + "\n")
+        stream.flush()
+        process = subprocess.Popen(arguments, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+        # wait4 gives the CPU time of the run and of every ngspice it waited for
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stream.write(f"\nexit: {process.returncode}\n"
+                     f"cpu_s: {usage.ru_utime + usage.ru_stime:.1f}\n"
+                     f"wall_s: {time.monotonic() - start:.1f}\n")
+    print(f"{crossing:16s} {bench:11s} exit {process.returncode}", flush=True)
+    return process.returncode
+
+
+def run(arguments):
+    os.chdir(ROOT)
+    OUT.mkdir(parents=True, exist_ok=True)
+    PASSIVE_CONFIG.write_text(passive_config())
+    benches = arguments.benches.split(",") if arguments.benches else ORDER
+    crossings = arguments.crossings.split(",") if arguments.crossings else list(CROSSINGS)
+    if not 1 <= arguments.jobs <= 4:
+        sys.exit("crossings: at most 4 runs at once")
+    for name in benches:
+        if name not in ORDER:
+            sys.exit(f"crossings: unknown bench {name}")
+    for name in crossings:
+        if name not in CROSSINGS:
+            sys.exit(f"crossings: unknown crossing {name}")
+
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    with open(OUT / "runs.txt", "a") as record:
+        record.write(f"{time.strftime('%Y-%m-%d %H:%M:%S')} commit {commit}: {','.join(benches)} at {','.join(crossings)}\n")
+
+    jobs = [(bench, crossing) for bench in ORDER if bench in benches for crossing in crossings]
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        codes = list(pool.map(lambda job: run_one(*job), jobs))
+    failed = sum(1 for code in codes if code != 0)
+    print(f"crossings: {len(jobs)} runs, {failed} exited non-zero")
+    return 1 if failed else 0
+
+
+# ---------------------------------------------------------------- reading
+ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed)\b[^:]*: (?P<figure>\S+)(?: (?P<unit>[^\s(]+))? "
+                 r"\((?P<limit>[^)]*)\)")
+FALLBACK = ("Transient op started", "ngspice fell back to a transient")
+
+
+class LogError(Exception):
+    pass
+
+
+def read_log(text):
+    """Verdict of one run from what it printed: a dict with status and rows."""
+    if "\nexit: " not in text:
+        raise LogError("the run did not finish (no exit line)")
+    code = int(re.search(r"^exit: (-?\d+)$", text, re.M).group(1))
+    cpu = re.search(r"^cpu_s: ([\d.]+)$", text, re.M)
+    result = {"exit": code, "cpu_s": float(cpu.group(1)) if cpu else 0.0, "rows": [], "status": None}
+    if any(marker in text for marker in FALLBACK):
+        result["status"] = "no operating point"
+    for line in text.splitlines():
+        match = ROW.match(line.strip())
+        if match:
+            result["rows"].append(match.groupdict())
+    missed = [row for row in result["rows"] if row["verdict"] == "missed"]
+    if result["status"] is None:
+        if missed:
+            result["status"] = "missed"
+        elif code != 0:
+            result["status"] = "failed"
+        elif result["rows"]:
+            result["status"] = "met"
+        elif re.search(r"^\w+ \S+.*: \w+=", text, re.M):
+            result["status"] = "ran"
+        else:
+            raise LogError("no row verdict and no figures in the log")
+    return result
+
+
+def cell(result):
+    if result is None:
+        return "not run"
+    if result["status"] == "missed":
+        return "missed: " + ", ".join(
+            f"{row['row']} {row['figure']}{' ' + row['unit'] if row['unit'] else ''} ({row['limit']})"
+            for row in result["rows"] if row["verdict"] == "missed")
+    if result["status"] == "ran":
+        return "ran (no row)"
+    return result["status"]
+
+
+def gather(out):
+    results, cpu = {}, 0.0
+    for crossing in CROSSINGS:
+        for bench in ORDER:
+            log = out / crossing / f"{bench}.log"
+            if not log.is_file():
+                results[crossing, bench] = None
+                continue
+            try:
+                results[crossing, bench] = read_log(log.read_text(errors="replace"))
+            except LogError as error:
+                raise LogError(f"{log}: {error}") from None
+            cpu += results[crossing, bench]["cpu_s"]
+    return results, cpu
+
+
+def table(arguments):
+    results, cpu = gather(Path(arguments.out))
+    for crossing in CROSSINGS:
+        print(f"{crossing}:")
+        for bench in ORDER:
+            print(f"  {bench:11s} {cell(results[crossing, bench])}")
+    print(f"total CPU time: {cpu / 60:.1f} min")
+    return 0
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="crossings.py")
+    commands = parser.add_subparsers(dest="action", required=True)
+    runner = commands.add_parser("run")
+    runner.add_argument("--jobs", type=int, default=4)
+    runner.add_argument("--benches")
+    runner.add_argument("--crossings")
+    reader = commands.add_parser("table")
+    reader.add_argument("--out", default=str(ROOT / OUT))
+    arguments = parser.parse_args(argv)
+    if arguments.action == "run":
+        return run(arguments)
+    try:
+        return table(arguments)
+    except LogError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
