@@ -8,8 +8,11 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/biquad.toml"
@@ -97,6 +100,11 @@ def run_one(bench, crossing):
     return process.returncode
 
 
+def finished(bench, crossing):
+    log = OUT / crossing / f"{bench}.log"
+    return log.is_file() and "\nexit: " in log.read_text(errors="replace")
+
+
 def run(arguments):
     os.chdir(ROOT)
     OUT.mkdir(parents=True, exist_ok=True)
@@ -116,7 +124,8 @@ def run(arguments):
     with open(OUT / "runs.txt", "a") as record:
         record.write(f"{time.strftime('%Y-%m-%d %H:%M:%S')} commit {commit}: {','.join(benches)} at {','.join(crossings)}\n")
 
-    jobs = [(bench, crossing) for bench in ORDER if bench in benches for crossing in crossings]
+    jobs = [(bench, crossing) for bench in ORDER if bench in benches for crossing in crossings
+            if not (arguments.resume and finished(bench, crossing))]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         codes = list(pool.map(lambda job: run_one(*job), jobs))
     failed = sum(1 for code in codes if code != 0)
@@ -132,6 +141,23 @@ FALLBACK = ("Transient op started", "ngspice fell back to a transient")
 
 class LogError(Exception):
     pass
+
+
+def bound_rows(config=ROOT / CONFIG):
+    """Rows that name their own corners, with those corners, across every include."""
+    bound, pending = {}, [Path(config)]
+    while pending:
+        path = pending.pop()
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise LogError(f"{path}: {error}") from None
+        if "include" in data:
+            pending.append(ROOT / data["include"])
+        for row in data.get("spec", []):
+            if "corners" in row:
+                bound[row["name"]] = row["corners"]
+    return bound
 
 
 def read_log(text):
@@ -162,19 +188,48 @@ def read_log(text):
     return result
 
 
-def cell(result):
+def figure(row):
+    unit = " " + row["unit"] if row["unit"] else ""
+    return f"{row['row']} {row['figure']}{unit} ({row['limit']})"
+
+
+def cell(result, bound=None):
+    """Table entry of one run. A miss of a row bound to other corners is shown
+    as its figure, because that row is no requirement at a crossing."""
+    bound = bound or {}
     if result is None:
         return "not run"
-    if result["status"] == "missed":
-        return "missed: " + ", ".join(
-            f"{row['row']} {row['figure']}{' ' + row['unit'] if row['unit'] else ''} ({row['limit']})"
-            for row in result["rows"] if row["verdict"] == "missed")
-    if result["status"] == "ran":
-        return "ran (no row)"
-    return result["status"]
+    status = result["status"]
+    missed = [row for row in result["rows"] if row["verdict"] == "missed"]
+    binding = [row for row in missed if row["row"] not in bound]
+    if status == "missed" and not binding:
+        status = "met" if result["exit"] in (0, 1) else "failed"
+    text = {"ran": "ran, no row"}.get(status, status)
+    if status == "missed":
+        text = "missed: " + "; ".join(figure(row) for row in binding)
+    others = [row for row in missed if row["row"] in bound]
+    if others and status != "no operating point":
+        text += " [" + "; ".join(f"{row['row']} {row['figure']}{' ' + row['unit'] if row['unit'] else ''}"
+                                 f" ({', '.join(bound[row['row']])} only)" for row in others) + "]"
+    return text
+
+
+def fell_back(folder):
+    """True if any simulation under folder stands on the transient fallback.
+
+    The block benches have no post that checks this, so every ngspice log of
+    a run is read with the same rule as the biquad posts."""
+    for log in sorted(folder.rglob("run.log")):
+        try:
+            measure.check_operating_point(log.parent)
+        except measure.MeasureError:
+            return True
+    return False
 
 
 def gather(out):
+    if not out.is_dir():
+        raise LogError(f"{out}: no such folder")
     results, cpu = {}, 0.0
     for crossing in CROSSINGS:
         for bench in ORDER:
@@ -183,20 +238,25 @@ def gather(out):
                 results[crossing, bench] = None
                 continue
             try:
-                results[crossing, bench] = read_log(log.read_text(errors="replace"))
+                result = read_log(log.read_text(errors="replace"))
             except LogError as error:
                 raise LogError(f"{log}: {error}") from None
-            cpu += results[crossing, bench]["cpu_s"]
+            if fell_back(out / crossing / bench):
+                result["status"] = "no operating point"
+            results[crossing, bench] = result
+            cpu += result["cpu_s"]
     return results, cpu
 
 
 def table(arguments):
     results, cpu = gather(Path(arguments.out))
+    bound = bound_rows()
     for crossing in CROSSINGS:
         print(f"{crossing}:")
         for bench in ORDER:
-            print(f"  {bench:11s} {cell(results[crossing, bench])}")
-    print(f"total CPU time: {cpu / 60:.1f} min")
+            print(f"  {bench:11s} {cell(results[crossing, bench], bound)}")
+    made = sum(1 for result in results.values() if result is not None)
+    print(f"{made} of {len(results)} runs made, total CPU time {cpu / 60:.1f} min")
     return 0
 
 
@@ -207,6 +267,7 @@ def main(argv):
     runner.add_argument("--jobs", type=int, default=4)
     runner.add_argument("--benches")
     runner.add_argument("--crossings")
+    runner.add_argument("--resume", action="store_true", help="skip runs that have finished")
     reader = commands.add_parser("table")
     reader.add_argument("--out", default=str(ROOT / OUT))
     arguments = parser.parse_args(argv)
