@@ -40,12 +40,13 @@ CROSSINGS = {
 }
 
 # ---------------------------------------------------------------- benches
-# Run order: resp first, the block benches next because they take seconds,
-# then the other biquad benches from the shortest to the longest.
+# Run order: resp first, then the short block benches, then the other
+# biquad benches from the shortest to the longest. bank_codes goes last
+# because its 256 solves take about 18 min a crossing.
 BIQUAD = ["resp", "well", "lowcode", "power", "qmatch", "tune", "qstep", "qhigh",
           "loop", "noise", "kick", "thd", "bpthd"]
 BLOCKS = ["ddcc_gain", "ta_block", "bias_block", "bank_codes"]
-ORDER = ["resp"] + BLOCKS + BIQUAD[1:]
+ORDER = ["resp"] + BLOCKS[:3] + BIQUAD[1:] + BLOCKS[3:]
 
 # Mismatch rows are cut to one sample, so qmatch and lowcode run once.
 SAMPLED = {"qmatch", "lowcode"}

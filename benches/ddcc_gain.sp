@@ -7,8 +7,10 @@ ddcc gain from each y input to x at 1 kHz
 .control
 set num_threads=1
 
-* the pseudo-resistor nodes need more than the default 100 DC iterations
-option itl1=1000
+* The pseudo-resistor nodes need far more than the default 100 DC
+* iterations. At ff, -40 C and 1.95 V, 1000 still ends in gmin and source
+* stepping failures and a transient operating point; 10000 converges.
+option itl1=10000
 op
 
 * one y input at a time
