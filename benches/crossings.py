@@ -101,9 +101,12 @@ def run_one(bench, crossing):
     return process.returncode
 
 
-def finished(bench, crossing):
-    log = OUT / crossing / f"{bench}.log"
+def finished_log(log):
     return log.is_file() and "\nexit: " in log.read_text(errors="replace")
+
+
+def finished(bench, crossing):
+    return finished_log(OUT / crossing / f"{bench}.log")
 
 
 def run(arguments):
@@ -145,8 +148,11 @@ class LogError(Exception):
 
 
 def bound_rows(config=ROOT / CONFIG):
-    """Rows that name their own corners, with those corners, across every include."""
-    bound, pending = {}, [Path(config)]
+    """Where each row binds: its own corners, temperatures and supplies.
+
+    A row without such keys binds everywhere and is left out. A corner is
+    given by its name and its process, temperature and supply."""
+    bound, corners, pending = {}, {}, [Path(config)]
     while pending:
         path = pending.pop()
         try:
@@ -155,10 +161,42 @@ def bound_rows(config=ROOT / CONFIG):
             raise LogError(f"{path}: {error}") from None
         if "include" in data:
             pending.append(ROOT / data["include"])
+        for corner in data.get("corner", []):
+            corners[corner["name"]] = (corner["process"], corner["temp"], corner["vdd"])
         for row in data.get("spec", []):
+            where = {key: row["at"][key] for key in ("temp", "vdd") if key in row.get("at", {})}
+            where = {key: value if isinstance(value, list) else [value] for key, value in where.items()}
             if "corners" in row:
-                bound[row["name"]] = row["corners"]
+                where["corners"] = row["corners"]
+            if where:
+                bound[row["name"]] = where
+    for where in bound.values():
+        if "corners" in where:
+            where["corners"] = {name: corners.get(name) for name in where["corners"]}
     return bound
+
+
+def binds(where, crossing):
+    """True if a row limited to `where` holds at the crossing."""
+    _, process, temp, vdd, passives = CROSSINGS[crossing]
+    if "temp" in where and temp not in where["temp"]:
+        return False
+    if "vdd" in where and vdd not in where["vdd"]:
+        return False
+    if "corners" in where:
+        return passives is None and (process, temp, vdd) in where["corners"].values()
+    return True
+
+
+def scope(where):
+    parts = []
+    if "corners" in where:
+        parts.append(", ".join(where["corners"]))
+    if "temp" in where:
+        parts.append(", ".join(f"{value} C" for value in where["temp"]))
+    if "vdd" in where:
+        parts.append(", ".join(f"{value} V" for value in where["vdd"]))
+    return "row at " + " and ".join(parts)
 
 
 def read_log(text):
@@ -194,24 +232,25 @@ def figure(row):
     return f"{row['row']} {row['figure']}{unit} ({row['limit']})"
 
 
-def cell(result, bound=None):
-    """Table entry of one run. A miss of a row bound to other corners is shown
-    as its figure, because that row is no requirement at a crossing."""
+def cell(result, bound=None, crossing=None):
+    """Table entry of one run. A miss of a row that does not bind at the
+    crossing is shown as its figure in brackets, and is no miss."""
     bound = bound or {}
     if result is None:
         return "not run"
-    status = result["status"]
     missed = [row for row in result["rows"] if row["verdict"] == "missed"]
-    binding = [row for row in missed if row["row"] not in bound]
+    binding = [row for row in missed
+               if row["row"] not in bound or crossing is None or binds(bound[row["row"]], crossing)]
+    others = [row for row in missed if row not in binding]
+    status = result["status"]
     if status == "missed" and not binding:
-        status = "met" if result["exit"] in (0, 1) else "failed"
+        status = "met"
     text = {"ran": "ran, no row"}.get(status, status)
     if status == "missed":
         text = "missed: " + "; ".join(figure(row) for row in binding)
-    others = [row for row in missed if row["row"] in bound]
     if others and status != "no operating point":
-        text += " [" + "; ".join(f"{row['row']} {row['figure']}{' ' + row['unit'] if row['unit'] else ''}"
-                                 f" ({', '.join(bound[row['row']])} only)" for row in others) + "]"
+        text += " [" + "; ".join(f"{row['row']} {row['figure']}{' ' + row['unit'] if row['unit'] else ''}, "
+                                 f"{scope(bound[row['row']])}" for row in others) + "]"
     return text
 
 
@@ -228,14 +267,14 @@ def fell_back(folder):
     return False
 
 
-def gather(out):
+def gather(out, partial=False):
     if not out.is_dir():
         raise LogError(f"{out}: no such folder")
     results, cpu = {}, 0.0
     for crossing in CROSSINGS:
         for bench in ORDER:
             log = out / crossing / f"{bench}.log"
-            if not log.is_file():
+            if not log.is_file() or (partial and not finished_log(log)):
                 results[crossing, bench] = None
                 continue
             try:
@@ -249,13 +288,29 @@ def gather(out):
     return results, cpu
 
 
+def list_table(results, bound):
+    lines = [".. list-table:: Table 2. Benches at the crossings",
+             "   :header-rows: 1",
+             "   :stub-columns: 1",
+             "",
+             "   * - Crossing"]
+    lines += [f"     - {bench}" for bench in ORDER]
+    for crossing in CROSSINGS:
+        lines.append(f"   * - {crossing}")
+        lines += [f"     - {cell(results[crossing, bench], bound, crossing)}" for bench in ORDER]
+    return "\n".join(lines)
+
+
 def table(arguments):
-    results, cpu = gather(Path(arguments.out))
+    results, cpu = gather(Path(arguments.out), arguments.partial)
     bound = bound_rows()
+    if arguments.rst:
+        print(list_table(results, bound))
+        return 0
     for crossing in CROSSINGS:
         print(f"{crossing}:")
         for bench in ORDER:
-            print(f"  {bench:11s} {cell(results[crossing, bench], bound)}")
+            print(f"  {bench:11s} {cell(results[crossing, bench], bound, crossing)}")
     made = sum(1 for result in results.values() if result is not None)
     print(f"{made} of {len(results)} runs made, total CPU time {cpu / 60:.1f} min")
     return 0
@@ -271,6 +326,8 @@ def main(argv):
     runner.add_argument("--resume", action="store_true", help="skip runs that have finished")
     reader = commands.add_parser("table")
     reader.add_argument("--out", default=str(ROOT / OUT))
+    reader.add_argument("--rst", action="store_true", help="print the table as an RST list-table")
+    reader.add_argument("--partial", action="store_true", help="show runs still going as not run")
     arguments = parser.parse_args(argv)
     if arguments.action == "run":
         return run(arguments)

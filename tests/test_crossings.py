@@ -41,8 +41,24 @@ def test_missed_rows_give_figure_and_limit():
 
 def test_row_bound_to_other_corners_is_no_miss():
     result = crossings.read_log(HEAD + BOUND + TAIL.format(code=1))
-    text = crossings.cell(result, {"centre_typical": ["typical"]})
-    assert text == "met [centre_typical 8.2 kHz (typical only)]"
+    bound = {"centre_typical": {"corners": {"typical": ("tt", 27, 1.8)}}}
+    text = crossings.cell(result, bound, "ss_hot_low")
+    assert text == "met [centre_typical 8.2 kHz, row at typical]"
+
+
+def test_row_bound_to_a_temperature_binds_there_only():
+    log = ("well slow_cold: x_offset_mv=54.9\n"
+           "row well_x_offset, missed on the schematic: 54.9 mV (at most 30) at slow_cold temp=-40.0\n")
+    result = crossings.read_log(HEAD + log + TAIL.format(code=1))
+    bound = {"well_x_offset": {"temp": [85]}}
+    assert crossings.cell(result, bound, "ss_cold_high") == "met [well_x_offset 54.9 mV, row at 85 C]"
+    assert crossings.cell(result, bound, "ss_hot_low") == "missed: well_x_offset 54.9 mV (at most 30)"
+
+
+def test_row_bound_to_a_corner_binds_at_the_same_conditions():
+    bound = {"q_high_code": {"corners": {"slow_cold": ("ss", -40, 1.6)}}}
+    assert crossings.binds(bound["q_high_code"], "ss_cold_low")
+    assert not crossings.binds(bound["q_high_code"], "ss_cold_high")
 
 
 def test_fallback_outranks_figures():
@@ -67,8 +83,9 @@ def test_passive_config_holds_both_corners():
 
 def test_bound_rows_read_from_the_configuration():
     bound = crossings.bound_rows()
-    assert bound["centre_typical"] == ["typical"]
-    assert "ddcc_gain" not in bound
+    assert bound["centre_typical"] == {"corners": {"typical": ("tt", 27, 1.8)}}
+    assert bound["ddcc_gain"] == {"vdd": [1.6]}
+    assert "thd_lp" not in bound
 
 
 # ---------------------------------------------------------------- bad input
@@ -117,3 +134,13 @@ def test_fallback_in_warm_up_is_allowed(tmp_path):
     write_run(tmp_path, "tt_cold", "resp", MET, simulator_log)
     results, _ = crossings.gather(tmp_path)
     assert crossings.cell(results["tt_cold", "resp"]) == "met"
+
+
+def test_list_table_has_a_row_a_crossing_and_a_column_a_bench(tmp_path):
+    write_run(tmp_path, "tt_cold", "resp", MET, "No. of Data Rows : 1\n")
+    results, _ = crossings.gather(tmp_path)
+    text = crossings.list_table(results, {})
+    rows = [line for line in text.splitlines() if line.startswith("   * - ")]
+    assert len(rows) == len(crossings.CROSSINGS) + 1
+    assert text.count("     - ") == (len(crossings.CROSSINGS) + 1) * len(crossings.ORDER)
+    assert "   * - tt_cold\n     - met\n" in text
