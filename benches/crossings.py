@@ -48,8 +48,10 @@ BIQUAD = ["resp", "well", "lowcode", "power", "qmatch", "tune", "qstep", "qhigh"
 BLOCKS = ["ddcc_gain", "ta_block", "bias_block", "bank_codes"]
 ORDER = ["resp"] + BLOCKS[:3] + BIQUAD[1:] + BLOCKS[3:]
 
-# Mismatch rows are cut to one sample, so qmatch and lowcode run once.
-SAMPLED = {"qmatch", "lowcode"}
+# signoff sim refuses --samples 1, and --samples 0 leaves out the mismatch
+# rows of qmatch and lowcode, so each runs once without mismatch and no row
+# judges it; the table shows its figure.
+SAMPLED = {"qmatch": "q", "lowcode": "node_offset_mv"}
 
 
 def passive_config():
@@ -76,7 +78,7 @@ def command(bench, crossing):
     else:
         arguments += [str(PASSIVE_CONFIG), bench, "--corner", corner]
     if bench in SAMPLED:
-        arguments += ["--samples", "1"]
+        arguments += ["--samples", "0"]
     arguments += ["-j", "1", "--out", str(OUT / crossing / bench)]
     return arguments
 
@@ -205,7 +207,8 @@ def read_log(text):
         raise LogError("the run did not finish (no exit line)")
     code = int(re.search(r"^exit: (-?\d+)$", text, re.M).group(1))
     cpu = re.search(r"^cpu_s: ([\d.]+)$", text, re.M)
-    result = {"exit": code, "cpu_s": float(cpu.group(1)) if cpu else 0.0, "rows": [], "status": None}
+    result = {"exit": code, "cpu_s": float(cpu.group(1)) if cpu else 0.0, "rows": [], "status": None,
+              "figures": dict(re.findall(r"\b(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)\b", text.split("\n", 1)[-1]))}
     if any(marker in text for marker in FALLBACK):
         result["status"] = "no operating point"
     for line in text.splitlines():
@@ -232,7 +235,7 @@ def figure(row):
     return f"{row['row']} {row['figure']}{unit} ({row['limit']})"
 
 
-def cell(result, bound=None, crossing=None):
+def cell(result, bound=None, crossing=None, bench=None):
     """Table entry of one run. A miss of a row that does not bind at the
     crossing is shown as its figure in brackets, and is no miss."""
     bound = bound or {}
@@ -246,6 +249,8 @@ def cell(result, bound=None, crossing=None):
     if status == "missed" and not binding:
         status = "met"
     text = {"ran": "ran, no row"}.get(status, status)
+    if status == "ran" and bench in SAMPLED and SAMPLED[bench] in result["figures"]:
+        text = f"ran, no row: {SAMPLED[bench]} = {result['figures'][SAMPLED[bench]]}"
     if status == "missed":
         text = "missed: " + "; ".join(figure(row) for row in binding)
     if others and status != "no operating point":
@@ -297,7 +302,7 @@ def list_table(results, bound):
     lines += [f"     - {bench}" for bench in ORDER]
     for crossing in CROSSINGS:
         lines.append(f"   * - {crossing}")
-        lines += [f"     - {cell(results[crossing, bench], bound, crossing)}" for bench in ORDER]
+        lines += [f"     - {cell(results[crossing, bench], bound, crossing, bench)}" for bench in ORDER]
     return "\n".join(lines)
 
 
@@ -310,7 +315,7 @@ def table(arguments):
     for crossing in CROSSINGS:
         print(f"{crossing}:")
         for bench in ORDER:
-            print(f"  {bench:11s} {cell(results[crossing, bench], bound, crossing)}")
+            print(f"  {bench:11s} {cell(results[crossing, bench], bound, crossing, bench)}")
     made = sum(1 for result in results.values() if result is not None)
     print(f"{made} of {len(results)} runs made, total CPU time {cpu / 60:.1f} min")
     return 0

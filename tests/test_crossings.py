@@ -71,6 +71,12 @@ def test_block_bench_without_row():
     assert crossings.cell(result) == "ran, no row"
 
 
+def test_unjudged_bench_shows_its_figure():
+    log = "qmatch fast_hot temp=-40.0 vdd=1.6: q=1.9712, bp_centre_khz=12.1\n"
+    result = crossings.read_log(HEAD + log + TAIL.format(code=0))
+    assert crossings.cell(result, bench="qmatch") == "ran, no row: q = 1.9712"
+
+
 def test_run_not_made():
     assert crossings.cell(None) == "not run"
 
