@@ -2,9 +2,9 @@
 .. crossings.rst  benches at the process, supply and temperature crossings
 .. --------------------------------------------------------------------------
 
-=====================================================
+=======================================================
 plume-biquad: process, supply and temperature crossings
-=====================================================
+=======================================================
 
 1. Conditions
 =============
@@ -109,22 +109,364 @@ by the run and is accepted by ``signoff sim``.
 
 Every biquad bench whose figures pass through the operating-point check of
 the measurement code is run: resp, well, lowcode, power, qmatch, tune, qstep,
-qhigh, loop, noise, kick, thd and bpthd. qmatch and lowcode run with one
-mismatch sample (``--samples 1``). The block benches are ddcc_gain, ta_block,
-bias_block and bank_codes. Each run is one ngspice thread (``-j 1``), and
+qhigh, loop, noise, kick, thd and bpthd. qmatch and lowcode run once
+without mismatch (``--samples 0``, section 4). The block benches are
+ddcc_gain, ta_block, bias_block and bank_codes. Each run is one ngspice thread (``-j 1``), and
 at most four run at once.
 
 2. Results
 ==========
 
-RESULTS
+Table 2 gives one entry a run. "met" means that every row of the bench
+that binds at the crossing holds. "missed" gives the figure and the limit of
+each row that does not hold. "no operating point" means that ngspice fell
+back to a transient operating point outside the warm-up solve, which the
+measurement code refuses, or, for a block bench, anywhere in its log.
+"ran, no row" is a block bench with no row of its own, or a bench whose
+mismatch rows were left out, with its figure. A figure in brackets belongs to
+a row that binds at another corner, temperature or supply only, and is no
+miss. "not run" is a run that was not made (section 4).
+
+.. list-table:: Table 2. Benches at the crossings
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Crossing
+     - resp
+     - ddcc_gain
+     - ta_block
+     - bias_block
+     - well
+     - lowcode
+     - power
+     - qmatch
+     - tune
+     - qstep
+     - qhigh
+     - loop
+     - noise
+     - kick
+     - thd
+     - bpthd
+     - bank_codes
+   * - ss_hot_low
+     - met [centre_typical 8.20919 kHz, row at typical]
+     - met
+     - ran, no row
+     - ran, no row
+     - met
+     - ran, no row: node_offset_mv = 22.788
+     - met
+     - ran, no row: q = 1.9815
+     - met
+     - met
+     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - met
+   * - ss_hot_high
+     - met [centre_typical 8.20913 kHz, row at typical]
+     - met
+     - ran, no row
+     - ran, no row
+     - met
+     - ran, no row: node_offset_mv = 21.955
+     - met
+     - ran, no row: q = 1.9804
+     - met
+     - met
+     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ss_cold_high
+     - met
+     - met
+     - ran, no row
+     - ran, no row
+     - met [well_x_offset 54.8726 mV, row at 85 C]
+     - ran, no row: node_offset_mv = 23.619
+     - met
+     - no operating point
+     - no operating point
+     - no operating point
+     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ff_cold_low
+     - met [centre_typical 12.054 kHz, row at typical]
+     - met
+     - ran, no row
+     - ran, no row
+     - met
+     - ran, no row: node_offset_mv = 11.733
+     - met
+     - ran, no row: q = 1.9273
+     - met
+     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ff_cold_high
+     - no operating point
+     - met
+     - ran, no row
+     - ran, no row
+     - no operating point
+     - no operating point
+     - no operating point
+     - no operating point
+     - no operating point
+     - no operating point
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ff_hot_low
+     - met
+     - met
+     - ran, no row
+     - ran, no row
+     - met
+     - ran, no row: node_offset_mv = 26.174
+     - met
+     - ran, no row: q = 1.9951
+     - met
+     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - met
+   * - tt_cold
+     - met [centre_typical 10.9613 kHz, row at typical]
+     - met
+     - ran, no row
+     - ran, no row
+     - met [well_x_offset 30.674 mV, row at 85 C]
+     - ran, no row: node_offset_mv = 29.993
+     - met
+     - no operating point
+     - no operating point
+     - no operating point
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - tt_hot
+     - met [centre_typical 9.05215 kHz, row at typical]
+     - met
+     - ran, no row
+     - ran, no row
+     - met
+     - ran, no row: node_offset_mv = 24.076
+     - met
+     - ran, no row: q = 1.986
+     - met
+     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ff_passive_high
+     - met [centre_typical 8.84229 kHz, row at typical]
+     - met
+     - ran, no row
+     - ran, no row
+     - met
+     - ran, no row: node_offset_mv = 2.7449
+     - met
+     - ran, no row: q = 1.974
+     - met
+     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ss_passive_low
+     - met [centre_typical 11.322 kHz, row at typical]
+     - met
+     - ran, no row
+     - ran, no row
+     - met
+     - ran, no row: node_offset_mv = 3.9005
+     - met
+     - ran, no row: q = 1.9403
+     - met
+     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ss_cold_low
+     - met
+     - met
+     - ran, no row
+     - ran, no row
+     - met
+     - ran, no row: node_offset_mv = 12.319
+     - met
+     - ran, no row: q = 1.9204
+     - met
+     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ff_hot_high
+     - met
+     - met
+     - ran, no row
+     - ran, no row
+     - met
+     - ran, no row: node_offset_mv = 25.579
+     - met
+     - ran, no row: q = 1.9941
+     - met
+     - met
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+
+Every run was made by ``make crossings`` and by the command under it,
+``benches/crossings.py run``, resumed with ``--resume`` after a cut, at the
+commits of Table 3. They differ from commit 42bc40a in benches/ddcc_gain.sp
+only, and every ddcc_gain run was made at 9e3ed50 or later. The command of
+each run is the first line of build/crossings/CROSSING/BENCH.log, for example
+``signoff sim signoff/biquad.toml well --corner slow_cold --at temp=-40 --at
+vdd=1.95 -j 1 --out build/crossings/ss_cold_high/well``. The runs of the
+table took 223 min of CPU time.
+
+.. list-table:: Table 3. Runs of the table
+   :header-rows: 1
+
+   * - Commit
+     - Command
+     - Runs
+   * - 6037359
+     - ``make crossings``
+     - resp at ten crossings
+   * - 534a0ec
+     - ``benches/crossings.py run --jobs 3 --resume``
+     - resp at the two others, ta_block and bias_block
+   * - 9e3ed50
+     - ``benches/crossings.py run --jobs 3 --resume``
+     - ddcc_gain, well, power at one crossing
+   * - a4dccaa
+     - ``benches/crossings.py run --jobs 3 --resume``, and
+       ``--jobs 1 --resume --benches bank_codes``
+     - lowcode, power, qmatch, tune, qstep, qhigh, bank_codes
 
 3. Misses
 =========
 
-MISSES
+3.1 No operating point at -40 C
+-------------------------------
+
+At ff, -40 C, 1.95 V every biquad bench that was run falls back to a
+transient operating point in its warm-up and in its measured solves, after
+plain Newton, dynamic gmin, true gmin and source stepping have failed. The
+measurement code refuses each of them. The log of resp shows, among other lines::
+
+   measured operating point
+   Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+   Warning: Dynamic gmin stepping failed
+   Warning: True gmin stepping failed
+   Warning: source stepping failed
+   Note: Transient op started
+
+At tt, -40 C, 1.8 V and at ss, -40 C, 1.95 V the same happens only at some
+codes. The nominal point (f = 19, q = 16) and the lowest codes (f = 0, q = 0)
+converge there, while qmatch and qstep fall back at q = 47 and tune at
+f = 63 (at ss also at f = 0). qhigh (f = 63, q = 47) converges at ss. The lone DDCC (ddcc_gain) had the same failure at ff, -40 C,
+1.95 V with 1000 DC iterations and converges with 10000. For the whole
+biquad, nodesets on vcm and on the half-supply divider, a warm-up with the
+settle pin held high and then released, a warm-up at 27 C carried to -40 C,
+and itl1 of 10000 with or without itl2 of 1000 were all tried, and none gave
+a point. This is reported as a circuit miss. At -40 C the DC feedback of each
+DDCC passes only through its cut-off pseudo-resistors, near 1e17 Ohm, so its
+wells and x have no defined bias, and three converged solves of the same
+DDCC point put x 40 mV apart.
+
+The fixture's nodesets on d1 name xdut.xuN.xddcc.d1, which does not exist
+(d1 is a port of the DDCC), and ngspice ignores them with a warning in every
+biquad run. Aiming them at xdut.xuN.d1 does not change the result above. The
+fixture is left unchanged, because a new starting point for every bench needs
+its own run of the locked corners.
+
+3.2 x offset of the wells at -40 C
+----------------------------------
+
+The well bench prints the x offset that the well DC errors give. Its row
+well_x_offset limits it to 30 mV at 85 C, so at a crossing at -40 C the row
+does not bind and the table shows the figure in brackets. The same figure
+is judged at the corner temperature by the row well_x_offset_corner, which
+is on the open list. At the crossings it reaches 54.9 mV at ss, -40 C, 1.95 V
+and 30.7 mV at tt, -40 C, 1.8 V, against 12.4 mV at ss, -40 C, 1.6 V.
+
+3.3 Rows bound to a corner
+--------------------------
+
+centre_typical (f0 at the nominal code, 9.5 kHz to 10.5 kHz) binds at the
+typical corner alone, because other corners are held by the tuning rows. At
+the crossings f0 at the nominal code lies between 8.2 kHz and 12.1 kHz, and
+the table gives it in brackets. The power row also binds at typical alone,
+and its figure (38.7 uW to 50.4 uW) is within the limit at every crossing
+with an operating point.
 
 4. Runs not made
 ================
 
-NOTMADE
+The whole list is 204 runs and does not fit in one pass of about 100 minutes
+on four cores, so the runs were ordered to put the operating point first: resp at every
+crossing, the short block benches, then the biquad benches from the shortest
+to the longest, with bank_codes (256 solves, about 18 min a crossing) last.
+The table holds 125 runs. These were not made:
+
+- loop, noise, kick, thd and bpthd at every crossing;
+- qhigh at ff_cold_low, ff_cold_high, ff_hot_low, tt_cold, tt_hot,
+  ff_passive_high, ss_passive_low, ss_cold_low and ff_hot_high;
+- bank_codes at every crossing but ss_hot_low and ff_hot_low.
+
+``signoff sim`` refuses ``--samples 1`` ("--at takes NAME=VALUES, and
+--samples 0, or 2 or more"). qmatch and lowcode therefore run with
+``--samples 0``, which leaves out their mismatch rows and runs each bench
+once without mismatch, so no row judges them and Table 2 gives their figure.

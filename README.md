@@ -59,7 +59,7 @@ make          # Python environment, then every biquad bench at typical with its 
 make check    # pytest, then signoff run signoff/biquad.toml, then the open list
 ```
 
-`make check` is the test command, and `.ci/run` calls it on a clean clone. It fails on SIGNOFF FAIL or ERROR and passes on PASS or OPEN. `make CORNER=slow_cold` runs the typical set at another corner.
+`make check` is the test command, and `.ci/run` calls it on a clean clone. It fails on SIGNOFF FAIL or ERROR and passes on PASS or OPEN. `make CORNER=slow_cold` runs the typical set at another corner. `make crossings` runs every bench once at the crossings of process, supply and temperature that the specification's ranges allow, outside CI, and takes hours on four cores; doc/crossings.rst gives the results.
 
 ## Layout of the repository
 
