@@ -21,7 +21,7 @@ PASSIVE_CONFIG = OUT / "passive.toml"
 
 
 # ---------------------------------------------------------------- crossings
-# name: (locked corner it starts from, process, temp, vdd, res and cap)
+# name: (corner it runs from, process, temp, vdd, res and cap)
 # A crossing with its own res and cap is a corner of the passive
 # configuration, because --at moves only temperature and supply.
 CROSSINGS = {
@@ -84,13 +84,14 @@ def command(bench, crossing):
 
 
 # ---------------------------------------------------------------- running
-def run_one(bench, crossing):
+def run_one(bench, crossing, commit=""):
     arguments = command(bench, crossing)
     log = OUT / crossing / f"{bench}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
     with open(log, "w") as stream:
         stream.write("command: " + " ".join(arguments) + "\n")
+        stream.write(f"commit: {commit}\n")
         stream.flush()
         process = subprocess.Popen(arguments, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
         # wait4 gives the CPU time of the run and of every ngspice it waited for
@@ -133,7 +134,7 @@ def run(arguments):
     jobs = [(bench, crossing) for bench in ORDER if bench in benches for crossing in crossings
             if not (arguments.resume and finished(bench, crossing))]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        codes = list(pool.map(lambda job: run_one(*job), jobs))
+        codes = list(pool.map(lambda job: run_one(*job, commit), jobs))
     failed = sum(1 for code in codes if code != 0)
     print(f"crossings: {len(jobs)} runs, {failed} exited non-zero")
     return 1 if failed else 0
