@@ -14,7 +14,7 @@ CONFIGS := signoff/biquad.toml signoff/ddccta.toml
 BENCHES := resp tune qstep thd noise power well loop
 CORNER  ?= typical
 
-.PHONY: all deps layout test check typical pending clean
+.PHONY: all deps layout test check typical crossings pending clean
 
 all: typical
 
@@ -33,6 +33,14 @@ layout:
 # ------------------------------------------------------------ typical figures
 typical: deps
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# ------------------------------------------------------------ crossings
+# Every run is recorded under build/crossings, and a run that fails does not
+# stop the others; the target fails afterwards if any run exited non-zero.
+crossings: deps
+	@$(PYTHON) benches/crossings.py run --jobs 4; status=$$?; \
+	$(PYTHON) benches/crossings.py table | tee build/crossings/table.txt; \
+	exit $$status
 
 # ------------------------------------------------------------ sign-off
 test: deps

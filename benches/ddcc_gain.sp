@@ -9,10 +9,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The pseudo-resistor nodes need more than the default 100 DC iterations.
-* This first point only reads the source levels, and every later analysis
-* solves its own.
-option itl1=1000
+* The pseudo-resistor nodes need far more than the default 100 DC
+* iterations. At ff, -40 C and 1.95 V, 1000 still ends in gmin and source
+* stepping failures and a transient operating point; 10000 converges. This
+* first point only reads the source levels, and every later analysis solves
+* its own.
+option itl1=10000
 echo "warm-up operating point"
 op
 echo "measured operating point"

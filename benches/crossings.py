@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# crossings.py  benches at the process, supply and temperature crossings
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/biquad.toml"
+OUT = Path("build/crossings")
+PASSIVE_CONFIG = OUT / "passive.toml"
+
+
+# ---------------------------------------------------------------- crossings
+# name: (corner it runs from, process, temp, vdd, res and cap)
+# A crossing with its own res and cap is a corner of the passive
+# configuration, because --at moves only temperature and supply.
+CROSSINGS = {
+    "ss_hot_low":      ("slow_cold", "ss", 85, 1.6, None),
+    "ss_hot_high":     ("slow_cold", "ss", 85, 1.95, None),
+    "ss_cold_high":    ("slow_cold", "ss", -40, 1.95, None),
+    "ff_cold_low":     ("fast_hot", "ff", -40, 1.6, None),
+    "ff_cold_high":    ("fast_hot", "ff", -40, 1.95, None),
+    "ff_hot_low":      ("fast_hot", "ff", 85, 1.6, None),
+    "tt_cold":         ("typical", "tt", -40, 1.8, None),
+    "tt_hot":          ("typical", "tt", 85, 1.8, None),
+    "ff_passive_high": ("ff_passive_high", "ff", 27, 1.8, "high"),
+    "ss_passive_low":  ("ss_passive_low", "ss", 27, 1.8, "low"),
+    "ss_cold_low":     ("slow_cold", "ss", -40, 1.6, None),
+    "ff_hot_high":     ("fast_hot", "ff", 85, 1.95, None),
+}
+
+# ---------------------------------------------------------------- benches
+# Run order: resp first, then the short block benches, then the other
+# biquad benches from the shortest to the longest. bank_codes goes last
+# because its 256 solves take about 18 min a crossing.
+BIQUAD = ["resp", "well", "lowcode", "power", "qmatch", "tune", "qstep", "qhigh",
+          "loop", "noise", "kick", "thd", "bpthd"]
+BLOCKS = ["ddcc_gain", "ta_block", "bias_block", "bank_codes"]
+ORDER = ["resp"] + BLOCKS[:3] + BIQUAD[1:] + BLOCKS[3:]
+
+# signoff sim refuses --samples 1, and --samples 0 leaves out the mismatch
+# rows of qmatch and lowcode, so each runs once without mismatch and no row
+# judges it; the table shows its figure.
+SAMPLED = {"qmatch": "q", "lowcode": "node_offset_mv"}
+
+
+def passive_config():
+    lines = [f'include = "{CONFIG}"', ""]
+    for name, (_, process, temp, vdd, passives) in CROSSINGS.items():
+        if passives is None:
+            continue
+        lines += ["[[corner]]",
+                  f'name    = "{name}"',
+                  f'process = "{process}"',
+                  f"vdd     = {vdd}",
+                  f"temp    = {temp}",
+                  f'res     = "{passives}"',
+                  f'cap     = "{passives}"',
+                  ""]
+    return "\n".join(lines)
+
+
+def command(bench, crossing):
+    corner, _, temp, vdd, passives = CROSSINGS[crossing]
+    arguments = ["signoff", "sim"]
+    if passives is None:
+        arguments += [CONFIG, bench, "--corner", corner, "--at", f"temp={temp}", "--at", f"vdd={vdd}"]
+    else:
+        arguments += [str(PASSIVE_CONFIG), bench, "--corner", corner]
+    if bench in SAMPLED:
+        arguments += ["--samples", "0"]
+    arguments += ["-j", "1", "--out", str(OUT / crossing / bench)]
+    return arguments
+
+
+# ---------------------------------------------------------------- running
+def run_one(bench, crossing, commit=""):
+    arguments = command(bench, crossing)
+    log = OUT / crossing / f"{bench}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    with open(log, "w") as stream:
+        stream.write("command: " + " ".join(arguments) + "\n")
+        stream.write(f"commit: {commit}\n")
+        stream.flush()
+        process = subprocess.Popen(arguments, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+        # wait4 gives the CPU time of the run and of every ngspice it waited for
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stream.write(f"\nexit: {process.returncode}\n"
+                     f"cpu_s: {usage.ru_utime + usage.ru_stime:.1f}\n"
+                     f"wall_s: {time.monotonic() - start:.1f}\n")
+    print(f"{crossing:16s} {bench:11s} exit {process.returncode}", flush=True)
+    return process.returncode
+
+
+def finished_log(log):
+    return log.is_file() and "\nexit: " in log.read_text(errors="replace")
+
+
+def finished(bench, crossing):
+    return finished_log(OUT / crossing / f"{bench}.log")
+
+
+def run(arguments):
+    os.chdir(ROOT)
+    OUT.mkdir(parents=True, exist_ok=True)
+    PASSIVE_CONFIG.write_text(passive_config())
+    benches = arguments.benches.split(",") if arguments.benches else ORDER
+    crossings = arguments.crossings.split(",") if arguments.crossings else list(CROSSINGS)
+    if not 1 <= arguments.jobs <= 4:
+        sys.exit("crossings: at most 4 runs at once")
+    for name in benches:
+        if name not in ORDER:
+            sys.exit(f"crossings: unknown bench {name}")
+    for name in crossings:
+        if name not in CROSSINGS:
+            sys.exit(f"crossings: unknown crossing {name}")
+
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    with open(OUT / "runs.txt", "a") as record:
+        record.write(f"{time.strftime('%Y-%m-%d %H:%M:%S')} commit {commit}: {','.join(benches)} at {','.join(crossings)}\n")
+
+    jobs = [(bench, crossing) for bench in ORDER if bench in benches for crossing in crossings
+            if not (arguments.resume and finished(bench, crossing))]
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        codes = list(pool.map(lambda job: run_one(*job, commit), jobs))
+    failed = sum(1 for code in codes if code != 0)
+    print(f"crossings: {len(jobs)} runs, {failed} exited non-zero")
+    return 1 if failed else 0
+
+
+# ---------------------------------------------------------------- reading
+ROW = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed)\b[^:]*: (?P<figure>\S+)(?: (?P<unit>[^\s(]+))? "
+                 r"\((?P<limit>[^)]*)\)")
+FALLBACK = ("Transient op started", "ngspice fell back to a transient")
+
+
+class LogError(Exception):
+    pass
+
+
+def bound_rows(config=ROOT / CONFIG):
+    """Where each row binds: its own corners, temperatures and supplies.
+
+    A row without such keys binds everywhere and is left out. A corner is
+    given by its name and its process, temperature and supply."""
+    bound, corners, pending = {}, {}, [Path(config)]
+    while pending:
+        path = pending.pop()
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise LogError(f"{path}: {error}") from None
+        if "include" in data:
+            pending.append(ROOT / data["include"])
+        for corner in data.get("corner", []):
+            corners[corner["name"]] = (corner["process"], corner["temp"], corner["vdd"])
+        for row in data.get("spec", []):
+            where = {key: row["at"][key] for key in ("temp", "vdd") if key in row.get("at", {})}
+            where = {key: value if isinstance(value, list) else [value] for key, value in where.items()}
+            if "corners" in row:
+                where["corners"] = row["corners"]
+            if where:
+                bound[row["name"]] = where
+    for where in bound.values():
+        if "corners" in where:
+            where["corners"] = {name: corners.get(name) for name in where["corners"]}
+    return bound
+
+
+def binds(where, crossing):
+    """True if a row limited to `where` holds at the crossing."""
+    _, process, temp, vdd, passives = CROSSINGS[crossing]
+    if "temp" in where and temp not in where["temp"]:
+        return False
+    if "vdd" in where and vdd not in where["vdd"]:
+        return False
+    if "corners" in where:
+        return passives is None and (process, temp, vdd) in where["corners"].values()
+    return True
+
+
+def scope(where):
+    parts = []
+    if "corners" in where:
+        parts.append(", ".join(where["corners"]))
+    if "temp" in where:
+        parts.append(", ".join(f"{value} C" for value in where["temp"]))
+    if "vdd" in where:
+        parts.append(", ".join(f"{value} V" for value in where["vdd"]))
+    return "row at " + " and ".join(parts)
+
+
+def read_log(text):
+    """Verdict of one run from what it printed: a dict with status and rows."""
+    if "\nexit: " not in text:
+        raise LogError("the run did not finish (no exit line)")
+    code = int(re.search(r"^exit: (-?\d+)$", text, re.M).group(1))
+    cpu = re.search(r"^cpu_s: ([\d.]+)$", text, re.M)
+    result = {"exit": code, "cpu_s": float(cpu.group(1)) if cpu else 0.0, "rows": [], "status": None,
+              "figures": dict(re.findall(r"\b(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)\b", text.split("\n", 1)[-1]))}
+    if any(marker in text for marker in FALLBACK):
+        result["status"] = "no operating point"
+    for line in text.splitlines():
+        match = ROW.match(line.strip())
+        if match:
+            result["rows"].append(match.groupdict())
+    missed = [row for row in result["rows"] if row["verdict"] == "missed"]
+    if result["status"] is None:
+        if missed:
+            result["status"] = "missed"
+        elif code != 0:
+            result["status"] = "failed"
+        elif result["rows"]:
+            result["status"] = "met"
+        elif re.search(r"^\w+ \S+.*: \w+=", text, re.M):
+            result["status"] = "ran"
+        else:
+            raise LogError("no row verdict and no figures in the log")
+    return result
+
+
+def figure(row):
+    unit = " " + row["unit"] if row["unit"] else ""
+    return f"{row['row']} {row['figure']}{unit} ({row['limit']})"
+
+
+def cell(result, bound=None, crossing=None, bench=None):
+    """Table entry of one run. A miss of a row that does not bind at the
+    crossing is shown as its figure in brackets, and is no miss."""
+    bound = bound or {}
+    if result is None:
+        return "not run"
+    missed = [row for row in result["rows"] if row["verdict"] == "missed"]
+    binding = [row for row in missed
+               if row["row"] not in bound or crossing is None or binds(bound[row["row"]], crossing)]
+    others = [row for row in missed if row not in binding]
+    status = result["status"]
+    if status == "missed" and not binding:
+        status = "met"
+    text = {"ran": "ran, no row"}.get(status, status)
+    if status == "ran" and bench in SAMPLED and SAMPLED[bench] in result["figures"]:
+        text = f"ran, no row: {SAMPLED[bench]} = {result['figures'][SAMPLED[bench]]}"
+    if status == "missed":
+        text = "missed: " + "; ".join(figure(row) for row in binding)
+    if others and status != "no operating point":
+        text += " [" + "; ".join(f"{row['row']} {row['figure']}{' ' + row['unit'] if row['unit'] else ''}, "
+                                 f"{scope(bound[row['row']])}" for row in others) + "]"
+    return text
+
+
+def fell_back(folder):
+    """True if any simulation under folder stands on the transient fallback.
+
+    The block benches have no post that checks this, so every ngspice log of
+    a run is read with the same rule as the biquad posts."""
+    for log in sorted(folder.rglob("run.log")):
+        try:
+            measure.check_operating_point(log.parent)
+        except measure.MeasureError:
+            return True
+    return False
+
+
+def gather(out, partial=False):
+    if not out.is_dir():
+        raise LogError(f"{out}: no such folder")
+    results, cpu = {}, 0.0
+    for crossing in CROSSINGS:
+        for bench in ORDER:
+            log = out / crossing / f"{bench}.log"
+            if not log.is_file() or (partial and not finished_log(log)):
+                results[crossing, bench] = None
+                continue
+            try:
+                result = read_log(log.read_text(errors="replace"))
+            except LogError as error:
+                raise LogError(f"{log}: {error}") from None
+            if fell_back(out / crossing / bench):
+                result["status"] = "no operating point"
+            results[crossing, bench] = result
+            cpu += result["cpu_s"]
+    return results, cpu
+
+
+def list_table(results, bound):
+    lines = [".. list-table:: Table 2. Benches at the crossings",
+             "   :header-rows: 1",
+             "   :stub-columns: 1",
+             "",
+             "   * - Crossing"]
+    lines += [f"     - {bench}" for bench in ORDER]
+    for crossing in CROSSINGS:
+        lines.append(f"   * - {crossing}")
+        lines += [f"     - {cell(results[crossing, bench], bound, crossing, bench)}" for bench in ORDER]
+    return "\n".join(lines)
+
+
+def table(arguments):
+    results, cpu = gather(Path(arguments.out), arguments.partial)
+    bound = bound_rows()
+    if arguments.rst:
+        print(list_table(results, bound))
+        return 0
+    for crossing in CROSSINGS:
+        print(f"{crossing}:")
+        for bench in ORDER:
+            print(f"  {bench:11s} {cell(results[crossing, bench], bound, crossing, bench)}")
+    made = sum(1 for result in results.values() if result is not None)
+    print(f"{made} of {len(results)} runs made, total CPU time {cpu / 60:.1f} min")
+    return 0
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="crossings.py")
+    commands = parser.add_subparsers(dest="action", required=True)
+    runner = commands.add_parser("run")
+    runner.add_argument("--jobs", type=int, default=4)
+    runner.add_argument("--benches")
+    runner.add_argument("--crossings")
+    runner.add_argument("--resume", action="store_true", help="skip runs that have finished")
+    reader = commands.add_parser("table")
+    reader.add_argument("--out", default=str(ROOT / OUT))
+    reader.add_argument("--rst", action="store_true", help="print the table as an RST list-table")
+    reader.add_argument("--partial", action="store_true", help="show runs still going as not run")
+    arguments = parser.parse_args(argv)
+    if arguments.action == "run":
+        return run(arguments)
+    try:
+        return table(arguments)
+    except LogError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -62,7 +62,7 @@ make check    # pytest, the layout, signoff run on biquad.toml and ddccta.toml, 
 make crossings  # every biquad and block bench at the crossings of the ranges (long, outside CI)
 ```
 
-`make check` is the test command, and `.ci/run` calls it on a clean clone. It draws the layout (`make layout`, with the EDA Python in $PYTHON_EXE), then runs signoff on biquad.toml and ddccta.toml. It fails on SIGNOFF FAIL or ERROR of either and passes on PASS or OPEN. `make CORNER=slow_cold` runs the typical set at another corner.
+`make check` is the test command, and `.ci/run` calls it on a clean clone. It draws the layout (`make layout`, with the EDA Python in $PYTHON_EXE), then runs signoff on biquad.toml and ddccta.toml. It fails on SIGNOFF FAIL or ERROR of either and passes on PASS or OPEN. `make CORNER=slow_cold` runs the typical set at another corner. `make crossings` runs every bench once at the crossings of process, supply and temperature that the specification's ranges allow, outside CI, and takes hours on four cores; doc/crossings.rst gives the results.
 
 ## Layout of the repository
 
