@@ -269,9 +269,11 @@ Current-mode outputs of the original are not provided.
 ========================
 
 Every figure is from ngspice 45 with the kit's continuous models at the
-corners of table 2, on the schematic with junction areas on every MOS,
-n-well diodes of the input wells and estimated wire capacitance. No figure is
-from an extracted layout yet.
+corners of table 2. The DDCC and the TA are drawn by the layout script and
+simulated as Magic's capacitance extraction in all three places, with the
+n-well diodes of their wells added one level up from the drawn figures. The
+tune bank and the bulk bias are simulated on the schematic, with junction
+areas on every MOS and estimated wire capacitance.
 
 .. list-table:: Table 2. Corners
    :header-rows: 1
@@ -344,14 +346,17 @@ operating point, takes the transimpedance from each well to lp, and adds
 2 q I coth(V / 2 n U_T) to the .noise result in quadrature. The diodes sit
 in the DDCCTA wrapper, so the same reading serves an extracted cell.
 
-7. Planted fault
-================
+7. Planted faults
+=================
 
-The sign-off plants one circuit fault in a copy of the project: the iset pins
-of U2 and U3 swapped in the biquad, so TA2 runs on the Q current. f0 falls to
-about 8.1 kHz, and the centre_typical row must fail. A swapped y input of the
-hp summer was tried first, but it turns the loop to positive feedback, and
-the response then has no LP phase crossing to measure.
+The sign-off plants two faults, each in a copy of the project. In the
+circuit, the iset pins of U2 and U3 are swapped in the biquad, so TA2 runs on
+the Q current; f0 falls to about 8.1 kHz, and the centre_typical row must
+fail. A swapped y input of the hp summer was tried first, but it turns the
+loop to positive feedback, and the response then has no LP phase crossing to
+measure. In the layout, the two upper islands of the input pair take each
+other's drain, so two fingers of M1 sit in the well of M2 and the other way
+round; DRC still passes, and LVS of the ddcc must fail.
 
 8. Open items
 =============
