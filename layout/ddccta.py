@@ -720,62 +720,62 @@ def draw_ta():
     # NMOS mirrors: bottoms, then cascodes
     floor.band(substrate_row(layout, [
         chain(layout, nfet, 1, 20, ["ncas", "vss"], ["ncas"]),
-        fingers(layout, nfet, 8, 4, 2, "vss", "load_p_mid", "drain_p"),
-        fingers(layout, nfet, 8, 4, 2, "vss", "op_sink_mid", "drain_p"),
-        fingers(layout, nfet, 8, 4, 2, "vss", "turn_mid", "drain_p"),
-        fingers(layout, nfet, 8, 4, 2, "vss", "load_n_mid", "drain_n"),
-        fingers(layout, nfet, 8, 4, 2, "vss", "on_sink1_mid", "drain_n"),
-        fingers(layout, nfet, 8, 4, 2, "vss", "on_sink2_mid", "drain_n"),
+        fingers(layout, nfet, 16, 4, 1, "vss", "load_p_mid", "drain_p"),
+        fingers(layout, nfet, 16, 4, 1, "vss", "op_sink_mid", "drain_p"),
+        fingers(layout, nfet, 16, 4, 1, "vss", "turn_mid", "drain_p"),
+        fingers(layout, nfet, 16, 4, 1, "vss", "load_n_mid", "drain_n"),
+        fingers(layout, nfet, 16, 4, 1, "vss", "on_sink1_mid", "drain_n"),
+        fingers(layout, nfet, 16, 4, 1, "vss", "on_sink2_mid", "drain_n"),
     ]))
     floor.band(substrate_row(layout, [
-        fingers(layout, nfet, 10, 2, 4, "load_p_mid", "drain_p", "ncas"),
-        fingers(layout, nfet, 10, 2, 4, "op_sink_mid", "op", "ncas"),
-        fingers(layout, nfet, 10, 2, 4, "turn_mid", "pgate_on", "ncas"),
-        fingers(layout, nfet, 10, 2, 4, "load_n_mid", "drain_n", "ncas"),
-        fingers(layout, nfet, 10, 2, 4, "on_sink1_mid", "on", "ncas"),
-        fingers(layout, nfet, 10, 2, 4, "on_sink2_mid", "on", "ncas"),
+        fingers(layout, nfet, 20, 2, 2, "load_p_mid", "drain_p", "ncas"),
+        fingers(layout, nfet, 20, 2, 2, "op_sink_mid", "op", "ncas"),
+        fingers(layout, nfet, 20, 2, 2, "turn_mid", "pgate_on", "ncas"),
+        fingers(layout, nfet, 20, 2, 2, "load_n_mid", "drain_n", "ncas"),
+        fingers(layout, nfet, 20, 2, 2, "on_sink1_mid", "on", "ncas"),
+        fingers(layout, nfet, 20, 2, 2, "on_sink2_mid", "on", "ncas"),
     ]))
 
     # pair, degeneration and on source tops
     floor.band(well_row(layout, [
-        fingers(layout, plvt, 10, 0.7, 14, "source_p", "pair_p_mid", "tp"),
-        fingers(layout, plvt, 10, 0.35, 7, "pair_p_mid", "drain_p", "tp"),
-        fingers(layout, plvt, 13, 0.7, 6, "source_p", "middle", "tp"),
-        fingers(layout, plvt, 8.5, 0.7, 2, "source_n", "source_p", "tp"),
-        fingers(layout, plvt, 8.5, 0.7, 2, "source_p", "source_n", "tn"),
-        fingers(layout, plvt, 13, 0.7, 6, "source_n", "middle", "tn"),
-        fingers(layout, plvt, 10, 0.35, 7, "pair_n_mid", "drain_n", "tn"),
-        fingers(layout, plvt, 10, 0.7, 14, "source_n", "pair_n_mid", "tn"),
+        fingers(layout, plvt, 20, 0.7, 7, "source_p", "pair_p_mid", "tp"),
+        fingers(layout, plvt, 14, 0.35, 5, "pair_p_mid", "drain_p", "tp"),
+        fingers(layout, plvt, 19.5, 0.7, 4, "source_p", "middle", "tp"),
+        fingers(layout, plvt, 17, 0.7, 1, "source_n", "source_p", "tp"),
+        fingers(layout, plvt, 17, 0.7, 1, "source_p", "source_n", "tn"),
+        fingers(layout, plvt, 19.5, 0.7, 4, "source_n", "middle", "tn"),
+        fingers(layout, plvt, 14, 0.35, 5, "pair_n_mid", "drain_n", "tn"),
+        fingers(layout, plvt, 20, 0.7, 7, "source_n", "pair_n_mid", "tn"),
     ], "vdd"))
     floor.band(well_row(layout, [
-        fingers(layout, pfet, 10, 0.4, 6, "pdiode_mid", "pgate_on", "pgate_on"),
-        fingers(layout, pfet, 10, 0.4, 6, "on_source1_mid", "on", "pgate_on"),
-        fingers(layout, pfet, 10, 0.4, 6, "on_source2_mid", "on", "pgate_on"),
-        fingers(layout, pfet, 10, 2.9, 6, "vdd", "pdiode_mid", "pgate_on"),
-        fingers(layout, pfet, 10, 2.9, 6, "vdd", "on_source1_mid", "pgate_on"),
-        fingers(layout, pfet, 10, 2.9, 6, "vdd", "on_source2_mid", "pgate_on"),
-    ], "vdd"))
-
-    # self-cascode tops on iset, 64/0.5 a unit as eight fingers of 8
-    floor.band(well_row(layout, [
-        fingers(layout, pfet, 8, 0.5, 40, "iset_mid", "iset", "iset"),
-        fingers(layout, pfet, 8, 0.5, 48, "tail_p_mid", "source_p", "iset"),
-        fingers(layout, pfet, 8, 0.5, 8, "ncas_mid", "ncas", "iset"),
-    ], "vdd"))
-    floor.band(well_row(layout, [
-        fingers(layout, pfet, 8, 0.5, 48, "tail_n_mid", "source_n", "iset"),
-        fingers(layout, pfet, 8, 0.5, 48, "op_dc_mid", "op", "iset"),
+        fingers(layout, pfet, 20, 0.4, 3, "pdiode_mid", "pgate_on", "pgate_on"),
+        fingers(layout, pfet, 20, 0.4, 3, "on_source1_mid", "on", "pgate_on"),
+        fingers(layout, pfet, 20, 0.4, 3, "on_source2_mid", "on", "pgate_on"),
+        fingers(layout, pfet, 20, 2.9, 3, "vdd", "pdiode_mid", "pgate_on"),
+        fingers(layout, pfet, 20, 2.9, 3, "vdd", "on_source1_mid", "pgate_on"),
+        fingers(layout, pfet, 20, 2.9, 3, "vdd", "on_source2_mid", "pgate_on"),
     ], "vdd"))
 
-    # self-cascode bottoms, 24/1.5 a unit as three fingers of 8
+    # self-cascode tops on iset, 64/0.5 a unit as four fingers of 16
     floor.band(well_row(layout, [
-        fingers(layout, pfet, 8, 1.5, 15, "vdd", "iset_mid", "iset"),
-        fingers(layout, pfet, 8, 1.5, 18, "vdd", "tail_p_mid", "iset"),
-        fingers(layout, pfet, 8, 1.5, 3, "vdd", "ncas_mid", "iset"),
+        fingers(layout, pfet, 16, 0.5, 20, "iset_mid", "iset", "iset"),
+        fingers(layout, pfet, 16, 0.5, 24, "tail_p_mid", "source_p", "iset"),
+        fingers(layout, pfet, 16, 0.5, 4, "ncas_mid", "ncas", "iset"),
     ], "vdd"))
     floor.band(well_row(layout, [
-        fingers(layout, pfet, 8, 1.5, 18, "vdd", "tail_n_mid", "iset"),
-        fingers(layout, pfet, 8, 1.5, 18, "vdd", "op_dc_mid", "iset"),
+        fingers(layout, pfet, 16, 0.5, 24, "tail_n_mid", "source_n", "iset"),
+        fingers(layout, pfet, 16, 0.5, 24, "op_dc_mid", "op", "iset"),
+    ], "vdd"))
+
+    # self-cascode bottoms, 24/1.5 a unit as two fingers of 12
+    floor.band(well_row(layout, [
+        fingers(layout, pfet, 12, 1.5, 10, "vdd", "iset_mid", "iset"),
+        fingers(layout, pfet, 12, 1.5, 12, "vdd", "tail_p_mid", "iset"),
+        fingers(layout, pfet, 12, 1.5, 2, "vdd", "ncas_mid", "iset"),
+    ], "vdd"))
+    floor.band(well_row(layout, [
+        fingers(layout, pfet, 12, 1.5, 12, "vdd", "tail_n_mid", "iset"),
+        fingers(layout, pfet, 12, 1.5, 12, "vdd", "op_dc_mid", "iset"),
     ], "vdd"))
 
     floor.finish(TA_PORTS)

@@ -6,7 +6,7 @@ The DDCC and the TA are drawn as two flat cells by layout/ddccta.py, on the layo
 
 Each source, drain and gate rises straight up on met2 into the channel above its row, where every net of the row has one met3 track. A net that reaches more than one row is joined on a met4 trunk right of the rows. A MIM top plate rises on met4. Every port is labelled on its lowest met3 track.
 
-Devices wider than about 10 um are drawn as equal fingers whose widths add up to the schematic's W. Netgen merges parallel devices, so the match is unchanged, but the drawn junction areas are those of shared diffusions and differ from the schematic's ad and as. The extracted netlist carries the drawn values.
+Wide devices are drawn as equal fingers whose widths add up to the schematic's W. In the TA they are as wide as 20 um: the extraction keeps one device a finger, and the first drawing with 8 um to 10 um fingers gave 395 devices for the TA against 214 now, which made every biquad bench about five times slower than the schematic. Fingers of 32 um to 39 um broke LU.3 (P-diffusion within 15 um of an n-tap). Netgen merges parallel devices, so the match is unchanged, but the drawn junction areas are those of shared diffusions and differ from the schematic's ad and as. The extracted netlist carries the drawn values.
 
 ## 2. Input pair and CB array
 
@@ -24,24 +24,16 @@ The grid is given below, top row first.
 
 ## 3. Sizes and wells
 
-The drawn sizes and n-wells are listed below. The n-well diodes of cells/ddccta.spice carry these figures.
+The drawn sizes and n-wells are listed below. The n-well diodes of cells/ddcc_wells.spice carry these figures.
 
 | Cell | Size (um) | Area (um2) | N-wells |
 |---|---|---|---|
 | ddcc | 112.84 x 260.68 | 29414 | wella and wellb 484.4 um2 and 151.6 um of edge each (two islands of 242.2 um2 and 75.8 um), two wells at vdd |
-| ta | 113.64 x 189.55 | 21541 | six wells at vdd, 5772.5 um2 and 1089.0 um of edge together |
+| ta | 87.91 x 248.55 | 21849 | six wells at vdd, 5644.0 um2 and 818.8 um of edge together |
 
 ## 4. Results
 
-The results of `signoff run signoff/ddccta.toml` are listed below.
-
-| Check | Result |
-|---|---|
-| drc | ddcc and ta clean in Magic's full rules and the kit's KLayout deck |
-| lvs | ddcc: 71 devices and 16 ports match; ta: 75 devices and 7 ports match |
-| pex | both cells extracted |
-| ddcc_gain_drawn | 3.3 % at typical, 1.1 % at slow_cold and 96 % at fast_hot against 3 %, worst with yn1 alone at 1.1 V; the schematic misses it there too (signoff/pending) |
-| faults | swapped_pair_fingers caught by lvs |
+`signoff run signoff/ddccta.toml --only drc,lvs` passes on the drawing with 20 um fingers (ddcc and ta clean in Magic's full rules and the kit's KLayout deck, both matched by netgen). The figures of the locked row ddcc_gain_drawn are in the datasheet, from the clean-clone sign-off run that it names.
 
 ## 5. Planted fault
 
