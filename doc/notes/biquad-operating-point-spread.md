@@ -21,6 +21,10 @@ The same deck gives lp from 0.111 V to 0.904 V. Either the filter has more than 
 
 The parse of the deck is not the cost: without the hs compatibility mode it took 57 s (the sky130 models copied for each of about 1,500 devices), with it 4 s, and signoff's runs use it.
 
+The node voltages of the noopiter solve and the KLU solve, written out and compared node by node, show two different states, not one state stopped short. The KLU state draws 29 uA from the supply, with vcm at 0.900 V, vbg at 0.357 V and the iset pins at 1.02 V. The noopiter state draws 842 uA, with vcm at 1.440 V, vbg at 1.472 V, the bank's fsum mirror at 1.69 V, the iset pins at 1.72 V, the TA pull-up gates near 1.73 V and lp at 0.111 V. This is the state that the pending row bias_second_point describes, and it is a second DC solution of the circuit, with more current and not less.
+
 ## 3. Fix
 
-None adopted yet. KLU halves the time of a solve but gave yet another lp; it is not adopted until the spread is understood. The item stands in signoff/pending as op_solver_path, with the loop rows at typical that the slow solves leave without a figure.
+
+
+None adopted yet. The circuit needs a start-up path that makes the high-current state impossible, and a start-up bench from a supply ramp at every corner that shows it, before the solver settings matter. KLU halves the time of a solve but gave yet another lp; it is not adopted until the spread is understood. The item stands in signoff/pending as op_solver_path, with the loop rows at typical that the slow solves leave without a figure.
