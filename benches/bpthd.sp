@@ -19,15 +19,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(bp) v(vcm) v(vsig) v(vsrc_dc)
-echo "warm-up operating point"
-op
 echo "measured operating point"
 tran 0.2u 1.2m 0 0.2u
 wrdata bpthd_q16.txt v(bp) v(vcm) v(vsig) v(vsrc_dc)
 alterparam qcode = 47
 reset
-echo "warm-up operating point"
-op
 echo "measured operating point"
 tran 0.2u 2m 0 0.2u
 wrdata bpthd_q47.txt v(bp) v(vcm) v(vsig) v(vsrc_dc)

@@ -25,8 +25,6 @@ igp3 0 xdut.xu3.xddcc.gp dc 0 ac 1
 .control
 set num_threads=1
 
-echo "warm-up operating point"
-op
 echo "measured operating point"
 ac lin 1 1m 1m
 let thermal = 8.617333e-5 * ($temp + 273.15)

@@ -25,8 +25,6 @@ ikx3 0 bp                dc 0 pulse(0 20p 0.5u 1n 1n 5n 10)
 set num_threads=1
 
 save v(xdut.xu1.xddcc.s) v(xdut.xu2.xddcc.s) v(xdut.xu3.xddcc.s) v(hp) v(notch) v(bp)
-echo "warm-up operating point"
-op
 echo "measured operating point"
 tran 0.2n 2u 0 0.2n
 let ratios = vector(6)

@@ -16,8 +16,12 @@ vsig vsig vsrc_dc dc 0 ac 0
 
 * Node a is held to vss, so the filter's own two-integrator loop through U1
 * (hp, TA1, a, TA2, lp, U1) stays out of the return ratios. Note that a hold
-* to vcm would send TA1's output current into the vcm buffer.
-chold xdut.a 0 1
+* to vcm would send TA1's output current into the vcm buffer. lp is held too:
+* with a held, TA2 no longer sets lp, and lp left on C2 and TA2's output
+* resistance put a resonance near 1 Hz into U1's x loop through U1's input
+* capacitors. At the x crossing C2 already holds lp.
+chold    xdut.a 0 1
+chold_lp lp     0 1
 
 * ------------------------------------------------------------ probed wrappers
 .subckt ddccta yp1 yp2 yn1 yn2 x tp tn op on ib iset vbg vcm settle vdd vss
@@ -43,12 +47,12 @@ set num_threads=1
 
 set wr_singlescale
 set wr_vecnames
-echo "warm-up operating point"
-op
 echo "measured operating point"
 
 * ------------------------------------------------------------ DDCC loops
 * Each probe holds its driving node 1 V above the sense port in the voltage run.
+* The sweeps start at 10 Hz, above the pole and zero of the wells, which
+* lie near 1 mHz when cold and lift the phase there by about 50 deg.
 foreach cell u1 u2 u3
   foreach node x d1
     alter @v.xdut.x{$cell}.vprobe_{$node}[acmag] = 1
@@ -66,11 +70,13 @@ foreach cell u1 u2 u3
 end
 
 * ------------------------------------------------------------ bias loops
-* The hold on a comes off here, because with a held lp integrates every move
-* of vcm at low frequency, and the supply current that this draws returns to
-* the buffer through vdd and the half-supply divider. Both amplifiers have
-* their dominant pole below 1 Hz, so these sweeps start at 1 mHz.
+* The holds on a and lp come off here, because with a held lp integrates
+* every move of vcm at low frequency, and the supply current that this draws
+* returns to the buffer through vdd and the half-supply divider. Both
+* amplifiers have their dominant pole below 1 Hz, so these sweeps start at
+* 1 mHz.
 alter chold = 1f
+alter chold_lp = 1f
 foreach node vcm vbg
   alter @v.xdut.xbias.vprobe_{$node}[acmag] = 1
   ac dec 40 1m 100meg

@@ -458,8 +458,9 @@ def check_operating_point(folder):
     """Refuse a run whose measured analyses stand on ngspice's transient fallback.
 
     A deck may solve a warm-up point first, between the echoed WARM_UP and
-    MEASURED lines, to give the next solves a start near the answer; only that
-    stretch of the log may hold the fallback.
+    MEASURED lines; only that stretch of the log may hold the fallback. The
+    benches no longer solve one: ngspice starts the operating point of every
+    analysis afresh, so a warm-up point does not seed the next solve.
     """
     log = folder / "run.log"
     if not log.is_file():
@@ -519,7 +520,9 @@ def bench_recovery(folder):
 
     The window is the two periods of the 1 kHz input that start 10 ms after
     settle falls through half of its high level. A node's offset is its mean
-    over the window less that of vcm.
+    over the window less that of vcm. The supply power and vcm's distance
+    from half the supply over the same window show where the bias came to
+    rest after the ramp.
     """
     table = read_table(folder / "recovery.txt")
     time = column(table, "time")
@@ -543,8 +546,11 @@ def bench_recovery(folder):
     lp = column(table, "v(lp)") - column(table, "v(vcm)")
     source = column(table, "v(vsig)") - column(table, "v(vsrc_dc)")
     figures = spectrum_figures(time[keep], lp[keep], 1e3, periods=2, reference=source[keep])
+    supply = column(table, "v(vdd_source)")[inside]
+    power_w = -np.mean(supply * column(table, "i(vsupply)")[inside])
+    vcm_error = vcm - supply.mean() / 2
     return {"node_offset_mv": 1e3 * abs(worst(offsets)), "lp_gain_db": figures["gain_db"],
-            "release_ms": 1e3 * release}
+            "release_ms": 1e3 * release, "supply_uw": 1e6 * power_w, "vcm_err_mv": 1e3 * abs(vcm_error)}
 
 
 def bench_op_only(folder):

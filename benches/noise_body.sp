@@ -25,8 +25,6 @@ set num_threads=1
 
 set wr_singlescale
 set wr_vecnames
-echo "warm-up operating point"
-op
 echo "measured operating point"
 op
 
@@ -55,6 +53,10 @@ foreach well u1a u1b u2a u2b u3a u3b
 end
 
 * ------------------------------------------------------------ circuit noise
+* The KLU solver of this ngspice has no noise analysis, so the last solve
+* goes back to the Sparse solver, which needs the higher DC iteration limit.
+option sparse
+option itl1=1000
 noise v(lp, vcm) vsig dec 20 10 20k
 let vn_circuit = onoise_total
 wrdata noise_total.txt vn_circuit

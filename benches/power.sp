@@ -15,8 +15,6 @@ vsig vsig vsrc_dc dc 0
 set num_threads=1
 
 save i(vsupply) v(vdd_source)
-echo "warm-up operating point"
-op
 echo "measured operating point"
 tran 10u 2m 0 10u
 meas tran supply_current avg i(vsupply) from=1m to=2m

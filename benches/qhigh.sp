@@ -17,8 +17,6 @@ set num_threads=1
 
 set wr_singlescale
 set wr_vecnames
-echo "warm-up operating point"
-op
 echo "measured operating point"
 ac dec 200 5k 200k
 wrdata qmatch.txt v(bp) v(vsig)

@@ -13,11 +13,13 @@ vsig vsig vsrc_dc dc 0 ac 1
 
 .control
 set num_threads=1
+* Under mismatch the gmin steps need more iterations each: with the default
+* limit 17 of the 30 samples fell back to a transient point, with 1000 one
+* (sample 3), which solves with 3000.
+option itl1=3000
 
 set wr_singlescale
 set wr_vecnames
-echo "warm-up operating point"
-op
 echo "measured operating point"
 ac dec 200 2k 50k
 wrdata qmatch.txt v(bp) v(vsig)

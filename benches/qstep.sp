@@ -16,15 +16,11 @@ set num_threads=1
 
 set wr_singlescale
 set wr_vecnames
-echo "warm-up operating point"
-op
 echo "measured operating point"
 ac dec 100 1k 100k
 wrdata qstep_q16.txt v(lp) v(vsig)
 alterparam qcode = 47
 reset
-echo "warm-up operating point"
-op
 echo "measured operating point"
 ac dec 100 1k 100k
 wrdata qstep_q47.txt v(lp) v(vsig)

@@ -4,7 +4,8 @@ recovery: cold power-up with the settle pin held, then released
 * ----------------------------------------------------------------------------
 * settle is held for 1 ms after the ramp and released at 1.1 ms. The filter
 * nodes are judged over the two periods of the 1 kHz input that start 10 ms
-* after the release.
+* after the release. The supply current and vcm over the same window show
+* where the bias came to rest after the ramp.
 .param fcode = 19
 .param qcode = 16
 vsig vsig vsrc_dc dc 0 sin(0 75m 1k)
@@ -23,8 +24,8 @@ set num_threads=1
 
 set wr_singlescale
 set wr_vecnames
-save v(lp) v(bp) v(hp) v(notch) v(xdut.a) v(xdut.r) v(vcm) v(vsig) v(vsrc_dc) v(settle)
+save v(lp) v(bp) v(hp) v(notch) v(xdut.a) v(xdut.r) v(vcm) v(vsig) v(vsrc_dc) v(settle) v(vdd_source) i(vsupply)
 tran 5u 13.2m 0 5u uic
-wrdata recovery.txt v(lp) v(bp) v(hp) v(notch) v(xdut.a) v(xdut.r) v(vcm) v(vsig) v(vsrc_dc) v(settle)
+wrdata recovery.txt v(lp) v(bp) v(hp) v(notch) v(xdut.a) v(xdut.r) v(vcm) v(vsig) v(vsrc_dc) v(settle) v(vdd_source) i(vsupply)
 .endc
 .end

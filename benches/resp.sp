@@ -16,8 +16,6 @@ set num_threads=1
 
 set wr_singlescale
 set wr_vecnames
-echo "warm-up operating point"
-op
 echo "measured operating point"
 ac dec 60 100 10meg
 wrdata resp.txt v(lp) v(bp) v(hp) v(notch) v(vsig)

@@ -17,8 +17,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(lp) v(vcm) v(vsig) v(vsrc_dc)
-echo "warm-up operating point"
-op
 echo "measured operating point"
 tran 2u 6m 0 2u
 wrdata thd.txt v(lp) v(vcm) v(vsig) v(vsrc_dc)

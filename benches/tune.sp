@@ -16,15 +16,11 @@ set num_threads=1
 
 set wr_singlescale
 set wr_vecnames
-echo "warm-up operating point"
-op
 echo "measured operating point"
 ac dec 60 20 1meg
 wrdata tune_low.txt v(lp) v(vsig)
 alterparam fcode = 63
 reset
-echo "warm-up operating point"
-op
 echo "measured operating point"
 ac dec 60 100 2meg
 wrdata tune_high.txt v(lp) v(vsig)

@@ -94,129 +94,11 @@ source at vdd / 2 with 10 kOhm in series and 20 pF to ground, a supply through
 ==============
 
 Table 3 gives every row of the specification and the project's own rows on
-the schematic. The figures are from ``signoff run signoff/biquad.toml`` by
-``.ci/run`` on a clean clone of commit c82cdcd. THD is specified with the
-extracted DDCCTA in all three places. The DDCCTA is not drawn yet, so every
-figure here is a schematic figure.
+transistors: the DDCC and the TA extracted from their drawn layout in all
+three places, the tune bank and the bias on their schematics.
 
-.. list-table:: Table 3. Performance on the schematic
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - typical
-     - slow_cold
-     - fast_hot
-   * - f0 at f = 19, q = 16
-     - 9.5 to 10.5 kHz, typical
-     - 10.14 kHz
-     -
-     -
-   * - f0 at f = 0
-     - at most 4 kHz
-     - 0.544 kHz
-     - 0.569 kHz
-     - 0.544 kHz
-   * - f0 at f = 63
-     - at least 16 kHz
-     - 30.3 kHz
-     - 29.6 kHz
-     - 30.6 kHz
-   * - f0 shift, Q 0.708 to 2
-     - at most 5 %
-     - 1.45 %
-     - 1.50 %
-     - 1.13 %
-   * - Q set to 2, 30 mismatch samples
-     - 1.8 to 2.2
-     - 1.855 to 2.067
-     -
-     -
-   * - DDCC gain error, 0.5 V to 1.1 V in, 1.6 V supply
-     - at most 3 %
-     - 0.28 %
-     - 0.54 %
-     - 0.84 %
-   * - source-to-well forward bias at 85 C
-     - -2 V to 0.3 V
-     - 35.8 mV
-     - 35.3 mV
-     - 36.4 mV
-   * - LP THD, 150 mVpp at 1 kHz
-     - at most 2 % (stretch 0.5 %)
-     - 0.016 %
-     - 0.014 %
-     - 0.030 %
-   * - LP passband gain at 1 kHz
-     - -1 dB to 1 dB
-     - -0.020 dB
-     - -0.006 dB
-     - -0.008 dB
-   * - LP noise, 10 Hz to 20 kHz
-     - at most 300 uVrms (stretch 200)
-     - 205 uVrms
-     - 183 uVrms
-     - 354 uVrms, missed
-   * - supply power at 1.8 V
-     - at most 100 uW, typical
-     - 67.9 uW
-     -
-     -
-   * - DDCC loop phase margin, worst of three
-     - at least 45 deg
-     - 73.8 deg
-     - 66.4 deg
-     - 59.6 deg
-   * - f0 of the model against the transistors
-     - at most 5 %
-     - not built
-     - not built
-     - not built
-   * - bank ratio error, 64 f0 codes (project)
-     - at most 1 %
-     - 0.19 %
-     - 0.13 %
-     - 0.55 %
-   * - bank ratio error, 64 Q codes (project)
-     - at most 1 %
-     - 0.04 %
-     - 0.03 %
-     - 0.28 %
-   * - kick ring-down, late over early (project)
-     - at most 0.1
-     - 0.021
-     - 0.043
-     - 0.023
-   * - x offset from the wells at 85 C (project)
-     - at most 30 mV
-     - 0.02 mV
-     - 0.12 mV
-     - 0.07 mV
-   * - well DC below its input mean at the corner temperature (project)
-     - at most 10 mV
-     - 104 mV, missed
-     - 147 mV, missed
-     - 42 mV, missed
-   * - x offset from the wells at the corner temperature (project)
-     - at most 30 mV
-     - 4.1 mV
-     - 47.6 mV, missed
-     - 0.07 mV
-   * - filter nodes off vcm at f = 0, q = 0, 10 samples (project)
-     - at most 300 mV
-     - 18.8 mV to 782 mV, missed
-     -
-     -
-   * - Q set to 2 at f = 63 (project)
-     - 1.8 to 2.2
-     -
-     - 2.012
-     -
-   * - BP THD at f0, q = 16 and 47 (project, printed)
-     - 2 %
-     -
-     - 2.29 %
-     -
+.. results: begin
+.. results: end
 
 The LP noise at fast_hot holds 243 uVrms of estimated shot noise from the
 two wells of U1. Figure 1 (response.png) shows the four responses at typical

@@ -265,9 +265,12 @@ test or run that covers it. No limit was eased.
      - DDCC x offset sigma 71 mV; one sample put a node 782 mV off vcm at
        f = 0, q = 0.
      - serious
-     - None found within the input network: the junctions are part of the
-       DC path of the wells (amendment, section 1). Listed with its best
-       figure.
+     - None found within the input network at the time: the junctions are
+       part of the DC path of the wells (amendment, section 1). On the
+       current cells, extracted, the sigma is 24.7 mV (typical) and 20.8 mV
+       (fast_hot) over 10 samples, within the 30 mV of the row, and 9 of
+       10 low-code samples sit within 239 mV of vcm; sample 2 has no
+       operating point.
      - project rows ddcc_x_offset (10 samples, typical and fast_hot) and
        low_code_nodes.
    * - R5
@@ -275,7 +278,10 @@ test or run that covers it. No limit was eased.
        vcm buffer; the crossing was read modulo 360 deg.
      - serious
      - Node a held to vss; the margin code refuses a phase that leads by
-       more than 90 deg.
+       more than 90 deg. lp is held too, as with a held it floated on C2
+       and put a resonance near 1 Hz into U1's x loop (design note "Loop
+       bench: with node a held, lp floats and U1's x loop resonates near
+       1 Hz").
      - pytest on a known unstable return ratio; row ddcc_phase_margin.
    * - R6
      - The FVF loop, the vcm buffer and the vbg loop had no margin in CI;

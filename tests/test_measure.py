@@ -638,7 +638,7 @@ def test_operating_point_check_needs_a_log(tmp_path):
 
 
 # ---------------------------------------------------------------- recovery
-def write_recovery(folder, release=1.1e-3, end=13.1e-3, lp_gain=1.0, offsets=None):
+def write_recovery(folder, release=1.1e-3, end=13.1e-3, lp_gain=1.0, offsets=None, supply_ua=30.0):
     offsets = offsets or {}
     time = np.arange(0, end + 1e-9, 5e-6)
     source = 0.075 * np.sin(2 * np.pi * 1e3 * time)
@@ -647,7 +647,8 @@ def write_recovery(folder, release=1.1e-3, end=13.1e-3, lp_gain=1.0, offsets=Non
                "v(hp)": 0.8 * np.ones_like(time), "v(notch)": 0.8 + source,
                "v(xdut.a)": 0.8 * np.ones_like(time), "v(xdut.r)": 0.8 * np.ones_like(time),
                "v(vcm)": 0.8 * np.ones_like(time), "v(vsig)": 0.8 + source,
-               "v(vsrc_dc)": 0.8 * np.ones_like(time), "v(settle)": settle}
+               "v(vsrc_dc)": 0.8 * np.ones_like(time), "v(settle)": settle,
+               "v(vdd_source)": 1.6 * np.ones_like(time), "i(vsupply)": -supply_ua * 1e-6 * np.ones_like(time)}
     for name, offset in offsets.items():
         columns[name] = columns[name] + offset
     names = ["time"] + list(columns)
@@ -662,6 +663,15 @@ def test_recovery_known(tmp_path):
     assert figures["node_offset_mv"] == pytest.approx(120, abs=0.5)
     assert figures["lp_gain_db"] == pytest.approx(-6.02, abs=0.05)
     assert figures["release_ms"] == pytest.approx(1.1, abs=0.01)
+    assert figures["supply_uw"] == pytest.approx(48.0, rel=1e-6)
+    assert figures["vcm_err_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_recovery_start_up_figures_see_a_high_current_state(tmp_path):
+    write_recovery(tmp_path, supply_ua=840.0, offsets={"v(vcm)": 0.54})
+    figures = measure.bench_recovery(tmp_path)
+    assert figures["supply_uw"] == pytest.approx(1344.0, rel=1e-6)
+    assert figures["vcm_err_mv"] == pytest.approx(540.0, abs=0.01)
 
 
 def test_recovery_takes_the_worst_node_in_both_orders(tmp_path):

@@ -20,24 +20,10 @@ The filter is a gm-C two-integrator loop of three DDCCTAs (a DDCC followed by a 
 
 ## Results
 
-The table gives the main figures on transistors (schematic with junction areas, n-well diodes and estimated wire loads). They come from `signoff run signoff/biquad.toml` of the commit named under the table, with the rows of the specification as limits. The full list, with every corner, is in doc/datasheet.rst.
+The table gives every row of the specification and the project's own rows on transistors: the DDCC and the TA extracted from their drawn layout in all three places, the tune bank and the bias on their schematics. The figures come from one `signoff run signoff/biquad.toml`, named under the table, with the rows of the specification as limits; the datasheet (doc/datasheet.rst) carries the same table. doc/response.png shows the four responses at typical.
 
-| Figure | Limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| f0 at f = 19, q = 16 | 9.5 to 10.5 kHz (typical) | 10.14 kHz | | |
-| f0 at f = 0 / f = 63 | at most 4 / at least 16 kHz | 0.54 / 30.3 kHz | 0.57 / 29.6 kHz | 0.54 / 30.6 kHz |
-| f0 shift, Q 0.708 to 2 | at most 5 % | 1.45 % | 1.50 % | 1.13 % |
-| Q set to 2, 30 mismatch samples | 1.8 to 2.2 | 1.85 to 2.07 | | |
-| DDCC gain error, 0.5 V to 1.1 V in, 1.6 V | at most 3 % | 0.28 % | 0.54 % | 0.84 % |
-| source-to-well forward bias at 85 C | at most 0.3 V | 36 mV | 35 mV | 36 mV |
-| LP THD, 150 mVpp at 1 kHz | at most 2 % (stretch 0.5 %) | 0.016 % | 0.014 % | 0.030 % |
-| LP gain at 1 kHz | -1 dB to 1 dB | -0.020 dB | -0.006 dB | -0.008 dB |
-| LP noise, 10 Hz to 20 kHz | at most 300 uVrms (stretch 200) | 205 uVrms | 183 uVrms | 354 uVrms (missed) |
-| supply power at 1.8 V | at most 100 uW (typical) | 68 uW | | |
-| DDCC loop phase margin, worst of three | at least 45 deg | 73.8 deg | 66.4 deg | 59.6 deg |
-| model agreement on f0 | at most 5 % | not built | | |
-
-All figures are from `signoff run signoff/biquad.toml` by `.ci/run` on a clean clone of commit c82cdcd, on the schematic. THD is specified with the extracted DDCCTA, which is not drawn yet, so the THD figures are schematic figures. The power at typical includes the effect of a convergence aid of the simulator on the class-AB bias (doc/datasheet.rst, section 6); without it the same cells drew 43 uW in `signoff sim` of every bench at commit 4731ae1. doc/response.png shows the four responses at typical from the same run.
+<!-- results: begin -->
+<!-- results: end -->
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, and nothing else is signed off. The current verdict is SIGNOFF OPEN, with the items listed there.
 

@@ -10,21 +10,39 @@ The power deck of that commit at typical, saved by `signoff sim` and solved agai
 |---|---|---|
 | Sparse, itl1 = 1000 (the configuration's setting) | 4,061 | 0.896 |
 | Sparse, itl1 = 1000, gminfactor = 3 | 5,967 | 0.897 |
-| Sparse, noopiter | 6,813 | 0.111 |
+| Sparse, noopiter (fell back to the transient point) | 6,813 | 0.111 |
 | KLU, itl1 = 1000 | 3,404 | 0.904 |
 
 With every node set by a nodeset to the values of the noopiter solve and itl1 = 300, plain Newton still did not converge, and ngspice went on to gmin stepping.
 
-## 2. What it means
-
-The same deck gives lp from 0.111 V to 0.904 V. Either the filter has more than one DC solution, or a node of very high impedance (the wells and the pull-up gates, 1e13 Ohm and more against gmin of 1e-15 S) stops where the convergence test is met and not at its solution. Both explain why mismatch samples and the f = 63 code at typical fall back to a transient point while the other corners solve.
-
 The parse of the deck is not the cost: without the hs compatibility mode it took 57 s (the sky130 models copied for each of about 1,500 devices), with it 4 s, and signoff's runs use it.
 
-The node voltages of the noopiter solve and the KLU solve, written out and compared node by node, show two different states, not one state stopped short. The KLU state draws 29 uA from the supply, with vcm at 0.900 V, vbg at 0.357 V and the iset pins at 1.02 V. The noopiter state draws 842 uA, with vcm at 1.440 V, vbg at 1.472 V, the bank's fsum mirror at 1.69 V, the iset pins at 1.72 V, the TA pull-up gates near 1.73 V and lp at 0.111 V. This is the state that the pending row bias_second_point describes, and it is a second DC solution of the circuit, with more current and not less.
+## 2. The 0.111 V solve is a start-up snapshot, not a second state
+
+The node voltages of the noopiter solve and the KLU solve, compared node by node, differ everywhere in the bias: the KLU solve draws 29 uA from the supply, with vcm at 0.900 V, vbg at 0.357 V and the iset pins at 1.02 V; the noopiter solve draws 842 uA, with vcm at 1.440 V, vbg at 1.472 V, the bank's fsum mirror at 1.69 V, the iset pins at 1.72 V, the TA pull-up gates near 1.73 V and lp at 0.111 V. This was first read as a second DC state (the pending item bias_second_point).
+
+It is not one. The log of the noopiter solve shows dynamic gmin, true gmin and source stepping all failing, and then ngspice's transient operating point, a 10 us transient from the first guess: the 0.111 V row is that transient's last point, a filter still powering up. A transient of the same deck, started with uic from those node voltages (device-internal nodes excepted), drew 93 uA 4 us after the start and was back at the working point 2 ms later: vcm 0.900 V, vbg 0.357 V, lp 0.902 V.
+
+The start-up itself is now judged at every corner: the recovery bench (100 us supply ramp, discharged capacitors, settle held and released) prints the supply power and vcm's distance from half the supply 10 ms after the release, as the project rows startup_power and startup_vcm.
 
 ## 3. Fix
 
+The biquad decks solve with KLU (`.option klu`) and the default DC iteration limit. Plain Newton fails on every biquad deck at every corner, so the 1,000 iterations of the old limit were spent before each gmin stepping for nothing; with KLU the dynamic gmin stepping then finishes in 2,000 to 2,500 iterations, about 20 s. Three decks set more in their own control sections: qmatch (itl1 = 3000) and lowcode (itl1 = 1000), because under mismatch the gmin steps need more iterations each, and the noise decks go back to Sparse with itl1 = 1000 for the noise analysis, which the KLU solver of this ngspice does not have.
 
+The warm-up solves are gone from the benches. Every analysis starts its operating point afresh (each log shows a full gmin stepping after a converged warm-up), so a warm-up seeded nothing and cost one solve a deck.
 
-None adopted yet. The circuit needs a start-up path that makes the high-current state impossible, and a start-up bench from a supply ramp at every corner that shows it, before the solver settings matter. KLU halves the time of a solve but gave yet another lp; it is not adopted until the spread is understood. The item stands in signoff/pending as op_solver_path, with the loop rows at typical that the slow solves leave without a figure.
+## 4. Runs
+
+All through `signoff sim` at typical unless named otherwise, on the extracted DDCC and TA:
+
+| deck | Sparse, itl1 = 1000 | KLU, itl1 = 1000 | KLU, default itl1 |
+|---|---|---|---|
+| power (two solves then), p_uw | 254 s, 52.488 uW | 105 s, 52.489 uW | 56 s, 52.489 uW |
+| tune | f = 63 fell back | | 123 s, 0.534 and 29.7 kHz |
+| loop | 1,368 s in the ec8750e run, fell back in the b2124e1 run | | 344 s, every solve converged |
+| qmatch, 30 samples | 6 fell back | 1 fell back (sample 3), which solves with itl1 = 3000 | 17 fell back |
+| lowcode, 10 samples | 2 fell back | 1 fell back (sample 2), with any setting tried | 5 fell back |
+
+The noise deck at typical with KLU for its AC solves and Sparse for the noise analysis gave 198.31 uVrms of circuit noise, the same to five digits as the Sparse run of b2124e1, in 219 s against 429 s. The spec check of a whole `signoff run` of biquad.toml took 19.5 minutes on 8 cores with these settings (every qmatch sample solved, Q from 1.864 to 2.106; 1 of 10 lowcode samples fell back), against 37.5 minutes in the clean-clone run of b2124e1 with Sparse.
+
+The uic transient from the noopiter solve was a hand-run copy of the power deck of b2124e1 at typical. The recovery bench at the three corners gave 52.5 uW, 58.0 uW and 45.5 uW of supply power and vcm within 0.04 mV of half the supply (typical, fast_hot, slow_cold).

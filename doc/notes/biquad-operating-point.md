@@ -10,6 +10,7 @@ Three measures together:
 
 - Nodesets on the filter nodes, the wells, and s, d1, d2 and gp of every DDCC (benches/fixture.sp).
 - Every deck solves a warm-up point first, between the echoed lines "warm-up operating point" and "measured operating point". The fallback is allowed there only, and the solves after it start near the answer.
+  Later logs showed a full gmin stepping in every solve after a converged warm-up: ngspice starts each analysis's point afresh, so the warm-up seeded nothing, and the benches no longer solve one (Biquad operating point: the solve is slow and its answer depends on the solver path).
 - rshunt of 1e15 Ohm (1e-15 S from every node to ground), set by each biquad deck when the temperature is above 0 C. With it, 30 of 30 qmatch samples and 10 of 10 lowcode samples converged at typical. At 1e16 Ohm, 5 of 30 and 4 of 10 still fell back.
 
 rshunt was first set for every corner in the simulator options. At slow_cold it outweighed the cut-off resistors (near 1e17 Ohm at -40 C), pulled the class-AB gate and the wells away, and the whole run failed: ddcc_gain 45 %, LP gain -4.3 dB, Q 3.46 at the highest code. The fallback had appeared only at typical, so the shunt is now kept off below 0 C.

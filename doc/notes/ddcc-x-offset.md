@@ -25,3 +25,7 @@ An operating-point deck with one cell, all inputs at vcm and ten fixed-seed mism
 ## 4. After the repair of the input network
 
 With CB of 1.0 pF, the conducting pull-up bias and the settle switches, the xoffset bench (one DDCCTA, every input at mid-supply, ten fixed-seed samples) gives a sigma of 77.1 mV at typical (-187 mV to 43 mV) and 89.9 mV at fast_hot (-229 mV to 46 mV). The amendment of the input network (section 1) shows why: at 85 C the junctions of each well are part of its DC path and leave x a DC weight of about 0.15 in well B, and at 27 C and below gmin plays that part in simulation. With the attempts of table 1 this makes four recorded attempts, none within 30 mV, so the row stays listed as out of reach with its best figure (77.1 mV at typical).
+
+## 5. With the drawn cells
+
+The whole signoff run of the biquad configuration with the KLU solver, on the DDCC and TA extracted from their layout (the run before the clean-clone run of the commit that adopted KLU), gave a sigma of 24.7 mV at typical and 20.8 mV at fast_hot, within the 30 mV of ddcc_x_offset; the clean-clone run of b2124e1 (Sparse) had given 28.3 mV and 20.8 mV. The row is met and no longer pending. What moved the figure since section 4 was not isolated: the cell changed between those runs in the pull-up bias, the settle switches and the drawn devices.
