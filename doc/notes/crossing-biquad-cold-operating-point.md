@@ -35,6 +35,7 @@ None that holds. Each of these was tried on the saved resp deck of the crossing,
 | DC iteration limit itl1 = 10000 | fallback after gmin and source stepping |
 | itl2 = 1000 for the stepping solves, with and without itl1 = 10000 | fallback |
 | qmatch at tt, -40 C, 1.8 V with itl1 = 10000 | fallback in the warm-up solve |
+| power deck at ff, -40 C, 1.95 V on the extracted DDCC and TA, KLU solver with the default itl1, with itl1 = 3000, and with itl1 = 1000 and gminfactor = 3 (the settings that solve every qmatch sample at typical) | fallback after dynamic gmin, true gmin and source stepping in all three; p_uw 170 on the transient point |
 
 The fixture's d1 nodeset is left as it is, because changing it moves the starting point of every bench at every corner and needs its own run of the locked corners.
 
