@@ -15,9 +15,6 @@ vsig vsig vsrc_dc dc 0
 
 .control
 set num_threads=1
-* Under mismatch the gmin steps need more iterations each: with the default
-* limit 5 of the 10 samples fell back to a transient point, with 1000 one.
-option itl1=1000
 
 echo "measured operating point"
 op

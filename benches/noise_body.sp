@@ -54,9 +54,8 @@ end
 
 * ------------------------------------------------------------ circuit noise
 * The KLU solver of this ngspice has no noise analysis, so the last solve
-* goes back to the Sparse solver, which needs the higher DC iteration limit.
+* goes back to the Sparse solver.
 option sparse
-option itl1=1000
 noise v(lp, vcm) vsig dec 20 10 20k
 let vn_circuit = onoise_total
 wrdata noise_total.txt vn_circuit

@@ -395,6 +395,41 @@ table took 223 min of CPU time.
        ``--jobs 1 --resume --benches bank_codes``
      - lowcode, power, qmatch, tune, qstep, qhigh, bank_codes
 
+2.1 The current cells with the KLU solver
+-----------------------------------------
+
+Table 2 is of the first repaired cell on the schematic with the Sparse
+solver. resp, power and tune were run again at every crossing on the drawn
+DDCC and TA, extracted, with the KLU solver and a DC iteration limit of 1000
+(``benches/crossings.py run --jobs 2 --benches resp,power,tune`` on commit
+19accbc with the solver line of the next commit, which the run records as
+19accbc-dirty). Table 5 gives the result. The other benches are not run
+again at the crossings yet.
+
+.. list-table:: Table 5. resp, power and tune at the crossings, KLU solver
+   :header-rows: 1
+
+   * - Crossing
+     - resp
+     - power
+     - tune
+   * - ss_hot_low, ss_hot_high, ss_cold_high, ss_cold_low, ff_cold_low,
+       ff_hot_low, ff_hot_high, tt_cold, tt_hot, ff_passive_high,
+       ss_passive_low
+     - missed: hp_notch_peak (3.26 dB to 3.77 dB) and lp_stopband
+       (29.2 dB to 30.3 dB), the pending rows of the locked corners
+     - met
+     - met
+   * - ff_cold_high
+     - no operating point
+     - no operating point
+     - no operating point
+
+With the default limit of 100 the same run had lost every deck at
+ff_passive_high and tune at ss_cold_high and ss_passive_low; with Sparse
+and 1000 those decks solve too. At ff_cold_high no setting tried gives a
+point (section 3.1).
+
 3. Misses
 =========
 

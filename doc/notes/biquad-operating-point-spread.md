@@ -27,7 +27,7 @@ The start-up itself is now judged at every corner: the recovery bench (100 us su
 
 ## 3. Fix
 
-The biquad decks solve with KLU (`.option klu`) and the default DC iteration limit. Plain Newton fails on every biquad deck at every corner, so the 1,000 iterations of the old limit were spent before each gmin stepping for nothing; with KLU the dynamic gmin stepping then finishes in 2,000 to 2,500 iterations, about 20 s. Three decks set more in their own control sections: qmatch (itl1 = 3000) and lowcode (itl1 = 1000), because under mismatch the gmin steps need more iterations each, and the noise decks go back to Sparse with itl1 = 1000 for the noise analysis, which the KLU solver of this ngspice does not have.
+The biquad decks solve with KLU (`.option klu`) and a DC iteration limit of 1000. Plain Newton fails on every biquad deck at every corner, and the limit is also the limit of each gmin step. With the default limit of 100 KLU was fastest at the three corners (the dynamic gmin stepping finishes in 2,000 to 2,500 iterations, about 20 s), but it lost half of the mismatch samples and, in a run of resp, power and tune at the crossings, every deck at ff with high passives (27 C, 1.8 V), which Sparse with 1000 and KLU with 1000 both solve. Two decks set more in their own control sections: qmatch (itl1 = 3000), because under mismatch one sample needs it, and the noise decks go back to Sparse for the noise analysis, which the KLU solver of this ngspice does not have.
 
 The warm-up solves are gone from the benches. Every analysis starts its operating point afresh (each log shows a full gmin stepping after a converged warm-up), so a warm-up seeded nothing and cost one solve a deck.
 
