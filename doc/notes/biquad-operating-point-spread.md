@@ -43,6 +43,6 @@ All through `signoff sim` at typical unless named otherwise, on the extracted DD
 | qmatch, 30 samples | 6 fell back | 1 fell back (sample 3), which solves with itl1 = 3000 | 17 fell back |
 | lowcode, 10 samples | 2 fell back | 1 fell back (sample 2), with any setting tried | 5 fell back |
 
-The noise deck at typical with KLU for its AC solves and Sparse for the noise analysis gave 198.31 uVrms of circuit noise, the same to five digits as the Sparse run of b2124e1, in 219 s against 429 s. The spec check of a whole `signoff run` of biquad.toml took 19.5 minutes on 8 cores with these settings (every qmatch sample solved, Q from 1.864 to 2.106; 1 of 10 lowcode samples fell back), against 37.5 minutes in the clean-clone run of b2124e1 with Sparse.
+The noise deck at typical with KLU for its AC solves and Sparse for the noise analysis gave 198.31 uVrms of circuit noise, the same to five digits as the Sparse run of b2124e1, in 219 s against 429 s. The spec check of a whole `signoff run` of biquad.toml took 19.5 minutes on 8 cores with KLU and the default limit (the clean-clone run of 68473fb), and 23.9 minutes with KLU and 1000 (that of c8efff4, 27 minutes for the whole of .ci/run), against 37.5 minutes in the clean-clone run of b2124e1 with Sparse. Both KLU runs solved every qmatch sample (Q from 1.864 to 2.106) and lost lowcode sample 2.
 
 The uic transient from the noopiter solve was a hand-run copy of the power deck of b2124e1 at typical. The recovery bench at the three corners gave 52.5 uW, 58.0 uW and 45.5 uW of supply power and vcm within 0.04 mV of half the supply (typical, fast_hot, slow_cold).
