@@ -13,9 +13,9 @@ vsig vsig vsrc_dc dc 0 ac 1
 
 .control
 set num_threads=1
-* Under mismatch the gmin steps need more iterations each: with a limit of
-* 100, 17 of the 30 samples fell back to a transient point, with 1000 (the
-* configuration's) one, sample 3, which solves with 3000.
+* Under mismatch the gmin steps need more iterations each. With a limit of
+* 100, 17 of the 30 samples fell back to a transient point; with the
+* configuration's 1000, one did (sample 3), and it solves with 3000.
 option itl1=3000
 
 set wr_singlescale
