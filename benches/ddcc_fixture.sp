@@ -37,9 +37,9 @@ vsettle settle 0 dc 0
 
 * ---------------------------------------------------------------- device and load
 * The whole DDCCTA, its TA reading x as TA1 reads hp in the biquad, at the
-* bias of the top f0 code (64 units of 5.26 nA), both outputs to vss
-xdut yp1 yp2 yn1 yn2 x x vcm 0 0 ib iset_load vbg vcm settle vdd 0 ddccta
-iload iset_load 0 337n
+* bias of the top f0 code (64 units of 5.56 nA), both outputs to vss
+xdut yp1 yp2 yn1 yn2 x vcm x 0 0 ib iset_load vbg vcm settle vdd 0 ddccta
+iload iset_load 0 356n
 .include ../cells/ddccta.spice
 
 * 0.5 pF output pin load

@@ -65,12 +65,11 @@ XM2 d g s   vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   ad=2.32  as=2.32  pd=16.
 + iset1 iset2 iset3 ibias vdd vss
 
 * reference diode
-* I_LSB is iref over the unit count here (19 units, 5.26 nA). Add or remove
-* units on these lines to move I_LSB and so centre f0. 19 units put f0 at
-* 10 kHz at the nominal codes; 20 units gave 9.64 kHz.
+* I_LSB is iref over the unit count here (18 units, 5.56 nA). Add or remove
+* units on these lines to move I_LSB and so centre f0. 18 units put f0 at
+* 10.0 kHz at the nominal codes with lp on two DDCC inputs; 19 gave 9.50 kHz.
 XREF16 vg   vg   vss tune_bank_leg16
 XREF2  vg   vg   vss tune_bank_leg2
-XREF1  vg   vg   vss tune_bank_unit
 
 * The top diode lifts iref to the vcas rail that gates every leg switch.
 * It is as long as the switch, so an enabled leg sits a few tenths of a volt
@@ -132,8 +131,8 @@ XSQ4   iset3 ql4  q4  iref vdd vss tune_bank_switch
 XSQ5   iset3 ql5  q5  iref vdd vss tune_bank_switch
 
 * ---------------------------------------------------------------- DDCC and bulk bias
-* 40 nA from the reference, five times up in PMOS, then 200 nA into a
-* two-unit diode whose outputs give 1.0 uA and 0.4 uA.
+* 44 nA from the reference, five times up in PMOS, then 220 nA into a
+* two-unit diode whose outputs give 1.1 uA and 0.44 uA.
 XBL    pb   vg   vss tune_bank_leg8
 XPB    pb   pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPBO1  nb   pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -43,7 +43,7 @@ Table 1 lists the pins of the biquad cell.
    * - lp, bp, hp, notch
      - output
      - filter outputs around vcm; lp is the C2 node (load 0.5 pF at most),
-       the others are DDCC x terminals (0.5 pF)
+       the others are DDCC x terminals (0.5 pF); hp is inverted
    * - vcm
      - output
      - buffered half supply, the reference of every output
@@ -68,8 +68,8 @@ Table 1 lists the pins of the biquad cell.
 ============
 
 The f0 code sets the two integrator transconductors to g_f = (f + 1) I_LSB
-times 6.65 per volt at typical (ta_block bench, Iset 100 nA), with I_LSB = iref / 19 = 5.26 nA, so f = 19
-gives 10 kHz. The Q code sets the damping transconductor to g_q = g_f (q + 1) /
+times 6.65 per volt at typical (ta_block bench, Iset 100 nA), with I_LSB = iref / 18 = 5.56 nA, so f = 19
+gives 10 kHz with the DDCC inputs that load C1 and C2. The Q code sets the damping transconductor to g_q = g_f (q + 1) /
 24, so Q = (q + 1) / 24: q = 16 gives 0.708 and q = 47 gives 2.00. Each bank
 keeps one unit leg on, so no code turns a transconductor off.
 
@@ -77,7 +77,11 @@ keeps one unit leg on, so no code turns a transconductor off.
 
    D(s)  = s^2 C^2 + s C g_f^2 / g_q + g_f^2
    lp    = g_f^2 / D         bp = s C g_f / D
-   hp    = s^2 C^2 / D       notch = (s^2 C^2 + g_f^2) / D
+   hp    = -s^2 C^2 / D      notch = (s^2 C^2 + g_f^2) / D
+
+The hp output is inverted. U1 forms -hp = lp - vin - r and U2 forms
+notch = lp + hp, so that vin and r stay off every well that a
+high-impedance node sits on (lp, r).
 
 At power-up settle is held high while vdd ramps and for at least 1 ms after
 vdd is within its range, and then driven low. The wells keep the charge
@@ -463,7 +467,7 @@ in the DDCCTA wrapper, so the same reading serves an extracted cell.
 
 The sign-off plants two faults, each in a copy of the project. In the
 circuit, the iset pins of U2 and U3 are swapped in the biquad, so TA2 runs on
-the Q current; f0 falls to about 8.1 kHz, and the centre_typical row must
+the Q current; f0 falls to about 8.4 kHz, and the centre_typical row must
 fail. A swapped y input of the hp summer was tried first, but it turns the
 loop to positive feedback, and the response then has no LP phase crossing to
 measure. In the layout, the two upper islands of the input pair take each

@@ -10,7 +10,7 @@ The lp floor has a second cause that no bias change can remove. lp reaches well 
 
 ## 2. Fix
 
-None yet. The rows hp_notch_peak and lp_stopband stay pending. Candidates are a capacitor on r sized against the f0 code, a faster on path in TA3, and a buffered lp output, each of which changes the filter and its noise.
+The summers were rewired so that no well that r or lp sits on follows vin (see the note on the summer wells). lp_stopband is met at 51.7 dB, and the hp and notch peak fell to 1.05 dB at typical, which is still over its limit.
 
 ## 3. Run
 
