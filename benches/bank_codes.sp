@@ -28,14 +28,15 @@ VQ5 q5 0 0
 
 * ---------------------------------------------------------------- outputs
 * Every output pin is held by a source that the control loop sets to each end
-* of the consumer's pin range (0.6 V and vdd - 0.4 V).
-VI1  iset1 0 0.6
-VI2  iset2 0 0.6
-VI3  iset3 0 0.6
-VB1  ib1   0 0.6
-VB2  ib2   0 0.6
-VB3  ib3   0 0.6
-VBB  ibias 0 0.6
+* of the pin range (0.45 V and vdd - 0.25 V). The TA iset pins stay inside
+* this range at every code, which the bank_load rows check.
+VI1  iset1 0 0.45
+VI2  iset2 0 0.45
+VI3  iset3 0 0.45
+VB1  ib1   0 0.45
+VB2  ib2   0 0.45
+VB3  ib3   0 0.45
+VBB  ibias 0 0.45
 
 XDUT iref f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 ib1 ib2 ib3 iset1 iset2 iset3 ibias
 + vbank 0 tune_bank
@@ -44,7 +45,7 @@ XDUT iref f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 ib1 ib2 ib3 iset1 iset2 iset3 ibia
 set num_threads=1
 let vddv = vddc
 set vhigh = "$&vddv"
-let vtop = vddv - 0.4
+let vtop = vddv - 0.25
 set ptop = "$&vtop"
 
 set f_worst = 0
@@ -52,7 +53,7 @@ set q_worst = 0
 set f_count = 0
 set q_count = 0
 
-foreach pin 0.6 $ptop
+foreach pin 0.45 $ptop
   alter VI1 dc = $pin
   alter VI2 dc = $pin
   alter VI3 dc = $pin

@@ -10,8 +10,9 @@
 
 * ---------------------------------------------------------------- bias
 * PMOS unit 24/1.5 under a 64/0.5 self-cascode top, 20 nA a unit at
-* Iset = 100 nA. W/L 16 keeps iset 0.65 V above vss at slow_cold, inside
-* the tune_bank sink range; a longer unit left it at 0.54 V there.
+* Iset = 100 nA. W/L 16 keeps iset between 0.55 V (900 nA, slow_cold) and
+* vdd - 0.32 V (0.22 nA, fast_hot), inside the tune_bank pin range; a
+* longer unit left it at 0.54 V at 100 nA.
 
 * iset diode, five units (Iset)
 XMB1B   iset_mid        iset      vdd             vdd  sky130_fd_pr__pfet_01v8      w=24   l=1.5   ad=6.96   as=6.96   pd=48.58   ps=48.58
