@@ -49,7 +49,7 @@ XTA3 cm cm cm cm pin3 vdd 0 ta
 .control
 set num_threads=1
 let vddv = vddc
-let lsb  = 100e-9 / 19
+let lsb  = 100e-9 / 18
 
 set f_worst   = 0
 set q_worst   = 0
