@@ -14,7 +14,7 @@ CONFIGS := signoff/biquad.toml signoff/ddccta.toml
 BENCHES := resp tune qstep thd noise power well loop
 CORNER  ?= typical
 
-.PHONY: all deps layout test check typical crossings pending clean
+.PHONY: all deps layout test check typical crossings settle-mismatch noise-cases pending clean
 
 all: typical
 
@@ -41,6 +41,30 @@ crossings: deps
 	@$(PYTHON) benches/crossings.py run --jobs 4; status=$$?; \
 	$(PYTHON) benches/crossings.py table | tee build/crossings/table.txt; \
 	exit $$status
+
+# ------------------------------------------------------------ settle mismatch
+# The sign-off rows run the first three samples. This run covers 30, outside
+# CI, and rewrites the table of doc/settle_mismatch.rst, naming the run as RUN.
+SETTLE_SAMPLES ?= 30
+SETTLE_OUT     := build/settle-mismatch
+RUN            ?= make settle-mismatch at commit $(shell git rev-parse --short HEAD)
+
+settle-mismatch: deps
+	signoff sim $(CONFIG) recovery_mismatch --corner slow_cold --samples $(SETTLE_SAMPLES) --out $(SETTLE_OUT) -j 2
+	$(PYTHON) doc/samples.py $(SETTLE_OUT) recovery_mismatch doc/settle_mismatch.rst "$(RUN)"
+
+# ------------------------------------------------------------ shot-term cases
+# The noise bench at fast_hot on the schematic and on the extracted DDCCTA.
+# Its tables replace the two cases of tests/test_measure.py.
+NOISE_CASES := tests/cases/noise_fast_hot
+
+noise-cases: deps
+	@for netlist in schematic extracted; do \
+		flag=$$([ $$netlist = schematic ] && echo --schematic); \
+		signoff sim $(CONFIG) noise --corner fast_hot $$flag --out build/noise-$$netlist -j 1 || exit 1; \
+		rm -rf $(NOISE_CASES)/$$netlist; mkdir -p $(NOISE_CASES)/$$netlist; \
+		cp build/noise-$$netlist/spec/noise/fast_hot/{noise_*.txt,run.log} $(NOISE_CASES)/$$netlist/; \
+	done
 
 # ------------------------------------------------------------ sign-off
 test: deps

@@ -340,8 +340,9 @@ test or run that covers it. No limit was eased.
      - serious
      - Well diodes in the DDCCTA wrapper on well ports of the ddcc; the
        shot term is taken from the wrapper diode current and named nets.
-     - noise bench; the comparison of schematic and extraction waits for
-       the extraction in the biquad (open item).
+     - noise bench at fast_hot on the schematic and the extracted DDCCTA
+       (shot term 118.1 and 126.6 uVrms); pytest
+       test_shot_term_agrees_on_both_netlists.
    * - P4
      - Drawing before the repair would redraw the bias, sinks and TA
        outputs; the settle pin was left open.
@@ -410,8 +411,10 @@ conducting gp path as stated. Table 5 lists the faults found.
        three of a well are unequal and the well settles at an unequally
        weighted mean.
      - minor
-     - None yet; the offset arises only where input DC levels differ.
-     - open: a settle-then-release mismatch run.
+     - None needed: over 30 mismatch samples at slow_cold every filter
+       node ends within 48.6 mV of vcm 10 ms after the release.
+     - rows recovery_nodes_mismatch and recovery_lp_gain_mismatch (three
+       samples); make settle-mismatch (30 samples).
    * - A6
      - Raising settle in operation upsets vcm and every output (vcm
        0.27 V to 0.86 V at slow_cold for 50 us).

@@ -2,6 +2,7 @@
 # test_measure.py  known-answer tests of the bench measurements
 # ----------------------------------------------------------------------------
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -766,3 +767,65 @@ def test_ddcc_gain_refuses_tables_from_a_warm_run(tmp_path, monkeypatch):
     write_tone_tables(tmp_path, ("ddcc_gain", "yp1"), 0.99)
     with pytest.raises(MeasureError, match="warm run"):
         measure.bench_ddcc_gain(tmp_path)
+
+
+# ---------------------------------------------------------------- shot term, schematic and extracted
+# Tables of the noise bench at fast_hot on both netlists, written by make noise-cases
+NOISE_CASES = CASES / "noise_fast_hot"
+NETLISTS = ("schematic", "extracted")
+WELLS = [f"u{cell}{well}" for cell in "123" for well in "ab"]
+
+
+def noise_command(folder):
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": "85", "PATH": "/usr/bin:/bin"}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "noise"],
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+@pytest.fixture(scope="module")
+def noise_figures(tmp_path_factory):
+    figures = {}
+    for netlist in NETLISTS:
+        folder = tmp_path_factory.mktemp(netlist)
+        shutil.copytree(NOISE_CASES / netlist, folder, dirs_exist_ok=True)
+        figures[netlist] = noise_command(folder)
+    return figures
+
+
+def junction(netlist, well):
+    table = measure.read_table(NOISE_CASES / netlist / f"noise_junctions_{well}.txt")
+    return table["current"][0], table["voltage"][0]
+
+
+@pytest.mark.parametrize("well", WELLS)
+def test_shot_term_reads_the_same_diode_on_both_netlists(well):
+    # the n-well diodes sit above the drawn cell, so extraction leaves their current alone
+    assert junction("extracted", well)[0] == pytest.approx(junction("schematic", well)[0], rel=1e-4)
+
+
+def test_shot_term_agrees_on_both_netlists(noise_figures):
+    schematic, extracted = noise_figures["schematic"], noise_figures["extracted"]
+    for name in ("vn_shot_uvrms", "shot_u1a_uvrms", "shot_u1b_uvrms"):
+        assert extracted[name] == pytest.approx(schematic[name], rel=0.1)
+    for figures in (schematic, extracted):
+        assert math.hypot(figures["shot_u1a_uvrms"], figures["shot_u1b_uvrms"]) > 0.99 * figures["vn_shot_uvrms"]
+
+
+def test_shot_term_known_figures(noise_figures):
+    assert noise_figures["schematic"]["vn_shot_uvrms"] == pytest.approx(118.13, rel=1e-4)
+    assert noise_figures["extracted"]["vn_shot_uvrms"] == pytest.approx(126.63, rel=1e-4)
+    assert noise_figures["schematic"]["vn_uvrms"] == pytest.approx(263.86, rel=1e-4)
+    assert noise_figures["extracted"]["vn_uvrms"] == pytest.approx(269.73, rel=1e-4)
+
+
+def test_shot_term_moves_with_the_junction_bias(noise_figures):
+    # The same diode current at a lower forward bias gives more shot noise; the
+    # rest of the difference is the well transimpedance, within 5 %.
+    densities = {netlist: measure.junction_shot_current(*map(np.atleast_1d, junction(netlist, "u1a")), 85.0)
+                 for netlist in NETLISTS}
+    assert junction("extracted", "u1a")[1] < junction("schematic", "u1a")[1]
+    density_ratio = math.sqrt(densities["extracted"] / densities["schematic"])
+    figure_ratio = noise_figures["extracted"]["shot_u1a_uvrms"] / noise_figures["schematic"]["shot_u1a_uvrms"]
+    assert figure_ratio == pytest.approx(density_ratio, rel=0.05)

@@ -85,9 +85,11 @@ Two commands do everything on a fresh machine:
 make          # Python environment, then every biquad bench at typical with its figures
 make check    # pytest, the layout, signoff run on biquad.toml and ddccta.toml, then the open list
 make crossings  # every biquad and block bench at the crossings of the ranges (long, outside CI)
+make settle-mismatch  # the power-up and settle release over 30 mismatch samples (outside CI)
+make noise-cases      # noise at fast_hot on the schematic and extracted DDCCTA, as test cases
 ```
 
-`make check` is the test command, and `.ci/run` calls it on a clean clone. It draws the layout (`make layout`, with the EDA Python in $PYTHON_EXE), then runs signoff on biquad.toml and ddccta.toml. It fails on SIGNOFF FAIL or ERROR of either and passes on PASS or OPEN. `make CORNER=slow_cold` runs the typical set at another corner. `make crossings` runs every bench once at the crossings of process, supply and temperature that the specification's ranges allow, outside CI, and takes hours on four cores; doc/crossings.rst gives the results.
+`make check` is the test command, and `.ci/run` calls it on a clean clone. It draws the layout (`make layout`, with the EDA Python in $PYTHON_EXE), then runs signoff on biquad.toml and ddccta.toml. It fails on SIGNOFF FAIL or ERROR of either and passes on PASS or OPEN. `make CORNER=slow_cold` runs the typical set at another corner. `make crossings` runs every bench once at the crossings of process, supply and temperature that the specification's ranges allow, outside CI, and takes hours on four cores; doc/crossings.rst gives the results. `make settle-mismatch` runs the recovery bench at slow_cold over 30 fixed-seed mismatch samples, about 25 CPU-minutes, and rewrites Table 1 of "plume-biquad: power-up and settle release, mismatch"; the sign-off runs the first three of them.
 
 ## Layout of the repository
 
@@ -98,7 +100,7 @@ make crossings  # every biquad and block bench at the crossings of the ranges (l
 | signoff/ | biquad.limits.toml and ddccta.limits.toml (copies of the locked rows), biquad.toml (benches and project rows), ddccta.toml (DRC, LVS and extraction of the drawn cells), pending (open items) |
 | layout/ | ddccta.py, which draws the DDCC and the TA on the kit's layers (klayout.db), and plot.py, which makes doc/ddccta_layout.png |
 | tests/ | pytest of measure.py, cases/ (inputs written here), faults/ (planted faults) |
-| doc/ | datasheet, design review, design notes, plots |
+| doc/ | datasheet, design review, design notes, crossings and settle-mismatch results, plots |
 
 ## Open items
 
