@@ -46,3 +46,5 @@ All through `signoff sim` at typical unless named otherwise, on the extracted DD
 The noise deck at typical with KLU for its AC solves and Sparse for the noise analysis gave 198.31 uVrms of circuit noise, the same to five digits as the Sparse run of b2124e1, in 219 s against 429 s. The spec check of a whole `signoff run` of biquad.toml took 19.5 minutes on 8 cores with KLU and the default limit (the clean-clone run of 68473fb), and 23.9 minutes with KLU and 1000 (that of c8efff4, 27 minutes for the whole of .ci/run), against 37.5 minutes in the clean-clone run of b2124e1 with Sparse. Both KLU runs solved every qmatch sample (Q from 1.864 to 2.106) and lost lowcode sample 2.
 
 The uic transient from the noopiter solve was a hand-run copy of the power deck of b2124e1 at typical. The recovery bench at the three corners gave 52.5 uW, 58.0 uW and 45.5 uW of supply power and vcm within 0.04 mV of half the supply (typical, fast_hot, slow_cold).
+
+With KLU the plain Newton pass is only a cost: in the last full run it reached no biquad point (every log went on to dynamic gmin stepping), and in bank_codes it solved under a fifth of the 260 points. The decks now set noopiter, which starts every solve at dynamic gmin stepping. resp at typical gave the same figures to five digits in 22 s of CPU against 44 s, bank_codes at typical the same ratio errors (0.191 % and 0.038 %) in 78 s, and ddcc_gain at typical met its rows in 29 s.
