@@ -14,7 +14,7 @@ CONFIGS := signoff/biquad.toml signoff/ddccta.toml
 BENCHES := resp tune qstep thd noise power well loop
 CORNER  ?= typical
 
-.PHONY: all deps layout test check typical crossings settle-mismatch noise-cases pending clean
+.PHONY: all deps layout test check typical crossings crossings-op settle-mismatch noise-cases pending clean
 
 all: typical
 
@@ -40,6 +40,13 @@ typical: deps
 crossings: deps
 	@$(PYTHON) benches/crossings.py run --jobs 4; status=$$?; \
 	$(PYTHON) benches/crossings.py table | tee build/crossings/table.txt; \
+	exit $$status
+
+# The operating point of every biquad deck and the block benches, at each
+# crossing, under build/crossings-op.
+crossings-op: deps
+	@$(PYTHON) benches/crossings.py run --op --jobs 4; status=$$?; \
+	$(PYTHON) benches/crossings.py table --op | tee build/crossings-op/table.txt; \
 	exit $$status
 
 # ------------------------------------------------------------ settle mismatch

@@ -48,6 +48,17 @@ BIQUAD = ["resp", "well", "lowcode", "power", "qmatch", "tune", "qstep", "qhigh"
 BLOCKS = ["ddcc_gain", "ta_block", "bias_block", "bank_codes"]
 ORDER = ["resp"] + BLOCKS[:3] + BIQUAD[1:] + BLOCKS[3:]
 
+# Operating-point runs: every biquad deck with each analysis replaced by an
+# op and the filter nodes printed, and the block benches whole. The decks are
+# written under OP_OUT from the benches, so they follow every change.
+OP_OUT = Path("build/crossings-op")
+OP_CONFIG = OP_OUT / "op.toml"
+OP_BIQUAD = ["resp", "well", "lowcode", "power", "qmatch", "tune", "qstep", "qhigh",
+             "loop", "noise", "noise47", "kick", "thd", "bpthd", "gpbias"]
+OP_ORDER = OP_BIQUAD + BLOCKS
+OP_NODES = ("xdut.a", "lp", "xdut.r", "hp", "bp", "notch")
+ANALYSES = ("ac", "noise", "tran", "op", "dc")
+
 # signoff sim refuses --samples 1, and --samples 0 leaves out the mismatch
 # rows of qmatch and lowcode, so each runs once without mismatch and no row
 # judges it; the table shows its figure.
@@ -70,23 +81,94 @@ def passive_config():
     return "\n".join(lines)
 
 
-def command(bench, crossing):
+def inline(deck):
+    """Deck lines with bench-local includes read in and cell paths made absolute."""
+    lines = []
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = (deck.parent / words[1].strip('"')).resolve()
+            if target.parent == deck.parent and target.name != "fixture.sp":
+                lines += inline(target)
+            else:
+                lines.append(f'.include "{target}"')
+        else:
+            lines.append(line)
+    return lines
+
+
+def op_print(index):
+    """Control lines that print the worst filter node offset from vcm and vcm."""
+    lines = [f"let offsets = vector({len(OP_NODES)})"]
+    lines += [f"let offsets[{k}] = abs(v({node}) - v(vcm))" for k, node in enumerate(OP_NODES)]
+    lines += ["let offset_mv = 1e3 * vecmax(offsets)",
+              "let vcm_v = v(vcm)",
+              f'echo "op{index}_offset_mv = $&offset_mv"',
+              f'echo "op{index}_vcm_v = $&vcm_v"']
+    return lines
+
+
+def op_deck(bench):
+    """The bench deck with every analysis made an op.
+
+    Code changes (alterparam, reset) and option lines are kept in order, so a
+    deck that solves two codes gives two points. Loops, alters of AC sources
+    and every output line are dropped."""
+    netlist, control, inside = [], [], False
+    for line in inline(ROOT / "benches" / f"{bench}.sp"):
+        word = line.strip().split()[0].lower() if line.strip() else ""
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif not inside:
+            if word != ".end":
+                netlist.append(line)
+        elif word in ("alterparam", "reset", "option"):
+            control.append(line.strip())
+        elif word in ANALYSES:
+            control.append(f'echo "{measure.MEASURED}"')
+            control.append("op")
+            control += op_print(sum(1 for entry in control if entry == "op"))
+    if "op" not in control:
+        raise SystemExit(f"crossings: {bench} has no analysis to make an op")
+    return "\n".join(netlist + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
+
+
+def op_config():
+    lines = [passive_config(), ""]
+    for bench in OP_BIQUAD:
+        lines += ["[[bench]]",
+                  f'name = "op_{bench}"',
+                  f'deck = "{OP_OUT / (bench + ".sp")}"',
+                  'post = "python3 benches/measure.py op"',
+                  ""]
+    return "\n".join(lines)
+
+
+def command(bench, crossing, op=False):
     corner, _, temp, vdd, passives = CROSSINGS[crossing]
+    out = (OP_OUT if op else OUT) / crossing / bench
+    name = f"op_{bench}" if op and bench in OP_BIQUAD else bench
     arguments = ["signoff", "sim"]
-    if passives is None:
-        arguments += [CONFIG, bench, "--corner", corner, "--at", f"temp={temp}", "--at", f"vdd={vdd}"]
+    if op:
+        arguments += [str(OP_CONFIG), name, "--corner", corner]
+    elif passives is None:
+        arguments += [CONFIG, name, "--corner", corner]
     else:
-        arguments += [str(PASSIVE_CONFIG), bench, "--corner", corner]
-    if bench in SAMPLED:
+        arguments += [str(PASSIVE_CONFIG), name, "--corner", corner]
+    if passives is None:
+        arguments += ["--at", f"temp={temp}", "--at", f"vdd={vdd}"]
+    if bench in SAMPLED and not op:
         arguments += ["--samples", "0"]
-    arguments += ["-j", "1", "--out", str(OUT / crossing / bench)]
+    arguments += ["-j", "1", "--out", str(out)]
     return arguments
 
 
 # ---------------------------------------------------------------- running
-def run_one(bench, crossing, commit=""):
-    arguments = command(bench, crossing)
-    log = OUT / crossing / f"{bench}.log"
+def run_one(bench, crossing, commit="", op=False):
+    arguments = command(bench, crossing, op)
+    log = (OP_OUT if op else OUT) / crossing / f"{bench}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
     with open(log, "w") as stream:
@@ -108,33 +190,39 @@ def finished_log(log):
     return log.is_file() and "\nexit: " in log.read_text(errors="replace")
 
 
-def finished(bench, crossing):
-    return finished_log(OUT / crossing / f"{bench}.log")
+def finished(bench, crossing, out=OUT):
+    return finished_log(out / crossing / f"{bench}.log")
 
 
 def run(arguments):
     os.chdir(ROOT)
     OUT.mkdir(parents=True, exist_ok=True)
     PASSIVE_CONFIG.write_text(passive_config())
-    benches = arguments.benches.split(",") if arguments.benches else ORDER
+    out, order = (OP_OUT, OP_ORDER) if arguments.op else (OUT, ORDER)
+    if arguments.op:
+        OP_OUT.mkdir(parents=True, exist_ok=True)
+        for bench in OP_BIQUAD:
+            (OP_OUT / f"{bench}.sp").write_text(op_deck(bench))
+        OP_CONFIG.write_text(op_config())
+    benches = arguments.benches.split(",") if arguments.benches else order
     crossings = arguments.crossings.split(",") if arguments.crossings else list(CROSSINGS)
     if not 1 <= arguments.jobs <= 4:
         sys.exit("crossings: at most 4 runs at once")
     for name in benches:
-        if name not in ORDER:
+        if name not in order:
             sys.exit(f"crossings: unknown bench {name}")
     for name in crossings:
         if name not in CROSSINGS:
             sys.exit(f"crossings: unknown crossing {name}")
 
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
-    with open(OUT / "runs.txt", "a") as record:
+    with open(out / "runs.txt", "a") as record:
         record.write(f"{time.strftime('%Y-%m-%d %H:%M:%S')} commit {commit}: {','.join(benches)} at {','.join(crossings)}\n")
 
-    jobs = [(bench, crossing) for bench in ORDER if bench in benches for crossing in crossings
-            if not (arguments.resume and finished(bench, crossing))]
+    jobs = [(bench, crossing) for bench in order if bench in benches for crossing in crossings
+            if not (arguments.resume and finished(bench, crossing, out))]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        codes = list(pool.map(lambda job: run_one(*job, commit), jobs))
+        codes = list(pool.map(lambda job: run_one(*job, commit, arguments.op), jobs))
     failed = sum(1 for code in codes if code != 0)
     print(f"crossings: {len(jobs)} runs, {failed} exited non-zero")
     return 1 if failed else 0
@@ -273,12 +361,12 @@ def fell_back(folder):
     return False
 
 
-def gather(out, partial=False):
+def gather(out, partial=False, order=ORDER):
     if not out.is_dir():
         raise LogError(f"{out}: no such folder")
     results, cpu = {}, 0.0
     for crossing in CROSSINGS:
-        for bench in ORDER:
+        for bench in order:
             log = out / crossing / f"{bench}.log"
             if not log.is_file() or (partial and not finished_log(log)):
                 results[crossing, bench] = None
@@ -294,29 +382,48 @@ def gather(out, partial=False):
     return results, cpu
 
 
-def list_table(results, bound):
-    lines = [".. list-table:: Table 2. Benches at the crossings",
+def op_cell(result):
+    """Table entry of one operating-point run: the worst node offset from vcm."""
+    if result is None:
+        return "not run"
+    offsets = [float(value) for name, value in result["figures"].items() if re.fullmatch(r"op\d+_offset_mv", name)]
+    if result["status"] != "ran" or not offsets:
+        return {"ran": "no figures"}.get(result["status"], result["status"])
+    return f"solved, {max(offsets):.0f} mV" if len(offsets) == 1 else f"{len(offsets)} solved, {max(offsets):.0f} mV"
+
+
+def entry(results, bound, crossing, bench, op):
+    if op and bench in OP_BIQUAD:
+        return op_cell(results[crossing, bench])
+    return cell(results[crossing, bench], bound, crossing, bench)
+
+
+def list_table(results, bound, order=ORDER, op=False):
+    title = "Operating points at the crossings" if op else "Benches at the crossings"
+    lines = [f".. list-table:: Table 2. {title}",
              "   :header-rows: 1",
              "   :stub-columns: 1",
              "",
              "   * - Crossing"]
-    lines += [f"     - {bench}" for bench in ORDER]
+    lines += [f"     - {bench}" for bench in order]
     for crossing in CROSSINGS:
         lines.append(f"   * - {crossing}")
-        lines += [f"     - {cell(results[crossing, bench], bound, crossing, bench)}" for bench in ORDER]
+        lines += [f"     - {entry(results, bound, crossing, bench, op)}" for bench in order]
     return "\n".join(lines)
 
 
 def table(arguments):
-    results, cpu = gather(Path(arguments.out), arguments.partial)
+    order = OP_ORDER if arguments.op else ORDER
+    out = Path(arguments.out) if arguments.out else ROOT / (OP_OUT if arguments.op else OUT)
+    results, cpu = gather(out, arguments.partial, order)
     bound = bound_rows()
     if arguments.rst:
-        print(list_table(results, bound))
+        print(list_table(results, bound, order, arguments.op))
         return 0
     for crossing in CROSSINGS:
         print(f"{crossing}:")
-        for bench in ORDER:
-            print(f"  {bench:11s} {cell(results[crossing, bench], bound, crossing, bench)}")
+        for bench in order:
+            print(f"  {bench:11s} {entry(results, bound, crossing, bench, arguments.op)}")
     made = sum(1 for result in results.values() if result is not None)
     print(f"{made} of {len(results)} runs made, total CPU time {cpu / 60:.1f} min")
     return 0
@@ -330,8 +437,10 @@ def main(argv):
     runner.add_argument("--benches")
     runner.add_argument("--crossings")
     runner.add_argument("--resume", action="store_true", help="skip runs that have finished")
+    runner.add_argument("--op", action="store_true", help="operating points of the biquad decks, block benches whole")
     reader = commands.add_parser("table")
-    reader.add_argument("--out", default=str(ROOT / OUT))
+    reader.add_argument("--out")
+    reader.add_argument("--op", action="store_true", help="read the operating-point runs")
     reader.add_argument("--rst", action="store_true", help="print the table as an RST list-table")
     reader.add_argument("--partial", action="store_true", help="show runs still going as not run")
     arguments = parser.parse_args(argv)
