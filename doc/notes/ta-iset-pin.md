@@ -38,7 +38,7 @@ bank_codes now holds every output at 0.45 V and at vdd - 0.25 V, about 0.1 V bey
 | slow_cold | 0.549 V | 0.867 V | 0.13 | 0.041 |
 | fast_hot | 1.182 V | 1.555 V | 0.55 | 4.80 |
 
-The q error at fast_hot is not a pin effect. At f = 0, q = 0 TA3 receives 0.231 nA against 0.220 nA, because the six off Q-leg switches leak 10 pA at 85 C with their drains at 1.56 V. With those six switches taken out of a copy of the bank, the same point reads 0.28 %. bank_q_ratio sweeps Q at f = 19 alone, where one Q unit carries 4.4 nA and the same leakage is 0.27 %. The row bank_load_q_ratio is open for this reason.
+The q error at fast_hot is not a pin effect. At f = 0, q = 0 TA3 receives 0.231 nA against 0.220 nA, because the six off Q-leg switches leak 10 pA at 85 C with their drains at 1.56 V. With those six switches taken out of a copy of the bank, the same point reads 0.28 %. bank_q_ratio sweeps Q at f = 19 alone, where one Q unit carries 4.4 nA and the same leakage is 0.27 %. The note on leg switch leakage (section 4) gives the fix: off legs now steer their current to vdd, and the Q switches share their drains, which brings the point to 0.54 %.
 
 Table 4 gives the bank_codes figures with the widened range, beside those of the last sign-off run with the old one (0.6 V and vdd - 0.4 V).
 
