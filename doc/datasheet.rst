@@ -430,9 +430,9 @@ Each feedback loop is opened for the loop bench at a tie that the level above
 its leaf cell makes, as table 4 lists. The bench defines those two wrappers
 again with a Tian probe in each tie, so every return ratio is taken in place
 with its real loads. For the DDCC loops node a is held to vss by 1 F, which
-keeps the filter's own loop out, and lp by 1 F too, since with a held lp
-would float on C2. For the vcm and vbg loops those holds are
-lowered to 1 fF, because with a held lp integrates every move of vcm and the
+keeps the filter's own loop out, and lp by 1 F too, since with only a held,
+lp would float on C2. For the vcm and vbg loops those holds are
+lowered to 1 fF, because with a held, lp integrates every move of vcm and the
 supply current it draws comes back to the buffer through the half-supply
 divider.
 
