@@ -9,7 +9,8 @@
 * ---------------------------------------------------------------- supplies and bias
 vsupply  vdd 0   {vdd}
 vmid     vcm 0   {vdd/2}
-ibias    ib  0   1u
+* the bank's DDCC bias (ten units at iref / 18)
+ibias    ib  0   1.12u
 
 * vbg from a replica pair device at 1 uA with source and well at vcm
 xrep1 vbg vbg vcm vcm sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=0.725 as=1.0875 pd=5.29 ps=7.935

@@ -18,12 +18,13 @@ set num_threads=1
 
 echo "measured operating point"
 op
-let offsets = vector(5)
+let offsets = vector(6)
 let offsets[0] = abs(v(xdut.a) - v(vcm))
 let offsets[1] = abs(v(lp) - v(vcm))
 let offsets[2] = abs(v(xdut.r) - v(vcm))
 let offsets[3] = abs(v(hp) - v(vcm))
 let offsets[4] = abs(v(bp) - v(vcm))
+let offsets[5] = abs(v(notch) - v(vcm))
 let node_offset_mv = 1e3 * vecmax(offsets)
 print node_offset_mv
 .endc

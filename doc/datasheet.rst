@@ -358,7 +358,7 @@ Supply
 Capacitor size
    C1 and C2 are 10 pF MIM capacitors instead of 0.26 nF, so the transconductors
    run at 100 nA instead of 5 uA for the same 10 kHz. That brings the filter
-   from 374 uW to about 45 uW, and it puts the TAs in weak inversion, where g
+   from 374 uW to about 56 uW, and it puts the TAs in weak inversion, where g
    follows Iset to within 5 % from 5 nA to 340 nA (ta_block bench at
    typical, swept over Iset).
 

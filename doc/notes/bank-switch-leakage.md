@@ -24,4 +24,6 @@ With the bank loaded by real TAs (the bank_load bench), f = 0, q = 0 at fast_hot
 
 The 1.01 % that remained was the drain junction of the seven Q switches on iset3, 0.29 pA each at 85 C (the device's ibd in the operating point). Pairs of Q switches now share their iset3 drain, as they would be drawn, and each switch carries half the area and perimeter. bank_codes at fast_hot gives 0.387 % for the f0 ratios and 0.085 % for the Q ratios, against 0.554 % and 0.280 % before. The dump current of the off legs costs at most 0.9 uA at f = 63, q = 0.
 
-Runs: bank_load and bank_codes through signoff sim at fast_hot, and a hand-run copy of the bank_load deck at f = 0, q = 0 printing each switch's drain current and junction currents.
+With the steered legs bank_load gives 0.187 % and 0.041 % at typical and 0.129 % and 0.041 % at slow_cold (f0 and Q ratios), with the lowest iset pin at 0.546 V at slow_cold and the highest 0.395 V below vdd at fast_hot.
+
+Runs: bank_load through signoff sim at the three corners, bank_codes at fast_hot, and a hand-run copy of the bank_load deck at f = 0, q = 0 printing each switch's drain current and junction currents.

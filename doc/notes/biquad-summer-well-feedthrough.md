@@ -20,7 +20,7 @@ The summers were rewired so that the wells of U1 and U2 follow lp / 3 alone:
 
 TA1 reads -hp with its inputs swapped, so node a still integrates hp. The hp pin is inverted (gain -1 above the band), and lp, bp and notch keep their sign. r now sits only on U1, on its held side, and U2 carries neither vin nor r.
 
-lp now loads two passive wells (two thirds of a CB each) instead of one, which moved f0 from 10.06 kHz to 9.50 kHz at typical. The tune bank's reference diode went from 19 to 18 units (I_LSB = iref / 18), which puts f0 back at 10.01 kHz and raises every bias of the bank by 5.6 %.
+lp now loads two passive wells (two thirds of a CB each, 1.33 pF) where it loaded one well on the held side (1 pF) before and one passive well (0.67 pF) in attempt 1. That moved f0 from 10.06 kHz in attempt 1 to 9.50 kHz at typical. The tune bank's reference diode went from 19 to 18 units (I_LSB = iref / 18), which puts f0 back at 10.01 kHz and raises every bias of the bank by 5.6 %.
 
 Three arrangements were run at typical (resp, then qstep, noise and power where shown):
 

@@ -4,7 +4,7 @@
 
 The bias units were first 8/4 under 16/1 standard-Vt PMOS. At slow_cold the iset pin sat at 0.54 V for Iset = 100 nA, below the 0.6 V at which bank_codes then checked the tune_bank outputs. The unit became 24/1.5 under 64/0.5 (W/L 16), which holds 0.65 V at 100 nA there.
 
-The TA bias current spans more than three decades over the codes, from 0.22 nA into TA3 at f = 0, q = 0 to 900 nA at f = 63, q = 63. With the W/L 16 unit the pin still fell to 0.55 V at the top code at slow_cold, and to 0.59 V in TA1 and TA2 (337 nA at f = 63). At the other end, the pin of TA3 at f = 0, q = 0 rose to vdd - 0.39 V at fast_hot (vdd - 0.32 V on the schematic), just above the vdd - 0.4 V top end of the checked range. Table 1 gives the pin voltage of one TA fed from an ideal current source.
+The TA bias current spans more than three decades over the codes, from 0.22 nA into TA3 at f = 0, q = 0 to 900 nA at f = 63, q = 63. With the W/L 16 unit the pin still fell to 0.55 V at the top code at slow_cold, and to 0.59 V in TA1 and TA2 (337 nA at f = 63). At the other end, the pin of TA3 at f = 0, q = 0 rose to vdd - 0.39 V at fast_hot (vdd - 0.32 V on the schematic), just above the vdd - 0.4 V top end of the checked range. Table 1 gives the pin voltage of one TA fed from an ideal current source. These currents are those of I_LSB = iref / 19; with the reference of 18 units that the bank has now, the span is 0.23 nA to 950 nA, and the bank_load figures with it and with the steered legs are in the note on leg switch leakage, section 4.
 
 | Iset | typical | slow_cold | fast_hot |
 |---|---|---|---|
