@@ -81,7 +81,12 @@ keeps one unit leg on, so no code turns a transconductor off.
 
 The hp output is inverted. U1 forms -hp = lp - vin - r and U2 forms
 notch = lp + hp, so that vin and r stay off every well that a
-high-impedance node sits on (lp, r).
+high-impedance node sits on (lp, r). The notch therefore takes U1's tracking
+error at unity, and its null needs lp, which is Q times vin at f0, to cancel.
+In hand-run copies of the resp and noise decks (design review, section 6,
+with CC2 at 0.153 pF) the null at f0 was 33.0 dB deep at q = 16 and 23.7 dB
+at q = 47 at typical, and the notch noise from 10 Hz to 20 kHz at fast_hot
+was 325 uVrms.
 
 At power-up settle is held high while vdd ramps and for at least 1 ms after
 vdd is within its range, and then driven low. The wells keep the charge

@@ -428,3 +428,71 @@ conducting gp path as stated. Table 5 lists the faults found.
      - minor
      - Budget for node r amended to 1.6 pF; qstep run at the crossings.
      - row f0_shift_with_q; crossings table.
+
+6. Review of the rewired summers
+================================
+
+U1 now forms -hp = lp - vin - r and U2 forms notch = lp + hp, so that no
+well that lp or node r sits on follows vin (design note on the summer wells).
+A reviewer who had no part in the change ran the loop, resp, bank_load and
+recovery benches on it, and hand-run copies of the resp, loop and noise decks
+with the old and the new summers. Start-up with settle (recovery at
+slow_cold), the DC levels and swing of the wells, the planted fault and the
+benches that read the rewired nodes showed no fault. Table 6 lists the
+faults found.
+
+.. list-table:: Table 6. Findings on the rewired summers
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - U1's x loop had 41.2 deg at fast_hot and 44.4 deg at typical
+       (locked row ddcc_phase_margin, at least 45 deg), against 54.9 deg
+       and 58.6 deg with the old summers. vin and r now sit on U1's well
+       B, inside the x loop, and r floats near the 0.9 MHz crossover, so
+       the feedback factor rose and the crossover moved from 796 kHz to
+       913 kHz. U2 and U3 kept 58 deg.
+     - serious
+     - CC2 of every DDCC from 0.153 pF to 0.21 pF (drawn too): U1 has
+       54.7, 58.0 and 51.4 deg at typical, slow_cold and fast_hot, U2 and
+       U3 67 deg or more.
+     - row ddcc_phase_margin (loop bench at the three corners).
+   * - S2
+     - The notch now carries U1's x error at unity (before, it reached the
+       notch through -BP/Q), so the notch noise at fast_hot from 10 Hz to
+       20 kHz rose from 297 uVrms to 325 uVrms and a 10 mV error at U1's
+       input moves the notch DC by 3.3 mV, against 0.03 mV before.
+     - minor
+     - Stated in the datasheet (section 3); notch added to the nodes of
+       the low-code row.
+     - hand-run noise deck at notch, fast_hot; row low_code_nodes.
+   * - S3
+     - The notch null needs lp, which is Q times vin at f0, to cancel
+       between U1 and U2, so it is shallower and falls with Q: 33.0 dB at
+       q = 16 and 23.7 dB at q = 47 at typical, against 38.9 dB and
+       29.6 dB before.
+     - minor
+     - Stated in the datasheet (section 3). No row holds the notch depth.
+     - hand-run resp decks at q = 16 and q = 47, typical.
+   * - S4
+     - Figures of the 19-unit reference were left after the move to 18
+       units: the bank_load pending reason, the TA iset comments and note,
+       and the DDCC and bias block fixtures, which ran at 1.0 uA and
+       0.4 uA while the bank gives 1.12 uA and 0.45 uA.
+     - minor
+     - Figures updated; the fixtures take the bank's currents.
+     - bank_load at fast_hot; ddcc_gain and bias_block at the three
+       corners.
+   * - S5
+     - The datasheet still described the response of the old summers
+       (3.6 dB peak, -30 dB lp floor), and the design note said lp had
+       loaded one passive well before, where it sat on the held side.
+     - minor
+     - Both corrected; the datasheet paragraph is written from the named
+       sign-off run.
+     - resp at the three corners.
