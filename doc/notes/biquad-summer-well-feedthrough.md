@@ -33,6 +33,8 @@ Three arrangements were run at typical (resp, then qstep, noise and power where 
 
 A fourth run of attempt 3 with nine instead of ten bias units on each DDCC (1.0 uA, power 51.5 uW) raised the notch peak at fast_hot to 1.43 dB, so the ten units stay.
 
+The new summers took 13 deg of phase margin from U1's x loop, and CC2 of every DDCC was raised from 0.153 pF to 0.21 pF to restore it (design review, section 6). With it resp gives a peak of 1.07 dB at typical and 1.14 dB at fast_hot, and an LP attenuation of 51.9 dB at both.
+
 lp_stopband is met. hp_notch_peak is still over its 1 dB. A scratch copy of attempt 3 at typical with an ideal negative capacitor on r shows where the rest comes from: -0.5 pF brings the hp peak from 1.00 dB to 0.78 dB at 43 kHz, and -1.0 pF to 0.58 dB. So r's own load (U1's CB, TA3's input pair and the on drains, with the on lag of TA2) accounts for about 0.45 dB, and the remaining 0.6 dB is the phase lag of U1 itself, 0.057 of vin in quadrature at 43 kHz. Either needs a faster block (the TA on path, or the DDCC's x loop) and none was tried, so hp_notch_peak stays pending.
 
 ## 3. Run
