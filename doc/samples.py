@@ -20,13 +20,16 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+import results
+from results import limit_text
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = (ROOT / "signoff" / "biquad.limits.toml", ROOT / "signoff" / "biquad.toml")
 BEGIN = ".. samples: begin"
 END = ".. samples: end"
 
 
-class SamplesError(Exception):
+class SamplesError(results.ResultsError):
     pass
 
 
@@ -104,21 +107,8 @@ def table_lines(folder, bench, run_name):
     return ["", *text]
 
 
-def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if "max" in row:
-        return f"at most {row['max']:g}{unit}"
-    return f"at least {row['min']:g}{unit}"
-
-
 def replace_block(path, lines):
-    text = path.read_text()
-    pattern = re.compile(rf"(^{re.escape(BEGIN)}\n).*?(^{re.escape(END)}$)", re.S | re.M)
-    if len(pattern.findall(text)) != 1:
-        raise SamplesError(f"{path}: expected one block between {BEGIN!r} and {END!r}")
-    path.write_text(pattern.sub(lambda match: match.group(1) + "\n".join(lines) + "\n" + match.group(2), text))
+    results.replace_block(path, BEGIN, END, lines)
 
 
 def main(arguments):
@@ -128,7 +118,7 @@ def main(arguments):
     folder, bench, document, run_name = Path(arguments[0]), arguments[1], Path(arguments[2]), arguments[3]
     try:
         replace_block(document, table_lines(folder, bench, run_name))
-    except SamplesError as error:
+    except results.ResultsError as error:
         print(f"samples: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
 import samples  # noqa: E402
+from results import ResultsError  # noqa: E402
 from samples import SamplesError  # noqa: E402
 
 BENCH = "recovery_mismatch"
@@ -81,5 +82,5 @@ def test_block_is_replaced_once(tmp_path):
 def test_block_markers_missing(tmp_path):
     document = tmp_path / "results.rst"
     document.write_text("Title\n")
-    with pytest.raises(SamplesError):
+    with pytest.raises(ResultsError):
         samples.replace_block(document, ["new table"])
