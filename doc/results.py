@@ -53,22 +53,28 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def read_values(folder):
-    """Figures by row and corner: {name: {corner: [value, ...]}}."""
+def value_records(folder):
+    """Each record of the run's values.csv with its value as a number."""
     path = folder / "spec" / "values.csv"
     if not path.is_file():
         raise ResultsError(f"{path}: no such file")
-    values = {}
     with path.open(newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = re.split(r"[ ,]", record["where"], maxsplit=1)[0]
-            if corner not in CORNERS:
-                raise ResultsError(f"{path}: unknown corner in {record['where']!r}")
             try:
                 value = float(record["value"])
             except ValueError:
                 raise ResultsError(f"{path}: unparsed value {record['value']!r}") from None
-            values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+            yield record, value
+
+
+def read_values(folder):
+    """Figures by row and corner: {name: {corner: [value, ...]}}."""
+    values = {}
+    for record, value in value_records(folder):
+        corner = re.split(r"[ ,]", record["where"], maxsplit=1)[0]
+        if corner not in CORNERS:
+            raise ResultsError(f"{folder / 'spec' / 'values.csv'}: unknown corner in {record['where']!r}")
+        values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
     return values
 
 

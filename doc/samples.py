@@ -56,19 +56,10 @@ def sample_folders(folder, bench):
 
 
 def read_values(folder):
-    path = folder / "spec" / "values.csv"
-    if not path.is_file():
-        raise SamplesError(f"{path}: no such file")
     values = {}
-    with path.open(newline="") as handle:
-        for record in csv.DictReader(handle):
-            match = re.fullmatch(r"(\w+) sample (\d+)", record["where"])
-            if not match:
-                continue
-            try:
-                value = float(record["value"])
-            except ValueError:
-                raise SamplesError(f"{path}: unparsed value {record['value']!r}") from None
+    for record, value in results.value_records(folder):
+        match = re.fullmatch(r"(\w+) sample (\d+)", record["where"])
+        if match:
             values[(record["row"], match[1], int(match[2]))] = value
     return values
 
