@@ -34,14 +34,14 @@ XMT6  s    ib  vdd  vdd   sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as
 * Four 5/5 fingers a device (100 um2, fixed by the vbg replica), shared
 * diffusions, 1.0 uA, each device in its own n-well. The low-Vt device is
 * used because the standard pfet_01v8 needs its gate below vss for 1.0 uA.
-XM1A  d1   vbg s    wellb sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.0875 pd=5.29  ps=7.935
-XM1B  d1   vbg s    wellb sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.0875 pd=5.29  ps=7.935
-XM1C  d1   vbg s    wellb sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.0875 pd=5.29  ps=7.935
-XM1D  d1   vbg s    wellb sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.0875 pd=5.29  ps=7.935
-XM2A  d2   vbg s    wella sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.0875 pd=5.29  ps=7.935
-XM2B  d2   vbg s    wella sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.0875 pd=5.29  ps=7.935
-XM2C  d2   vbg s    wella sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.0875 pd=5.29  ps=7.935
-XM2D  d2   vbg s    wella sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.0875 pd=5.29  ps=7.935
+XM1A  d1   vbg s    wellb sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.45   pd=5.29  ps=10.58
+XM1B  d1   vbg s    wellb sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.45   pd=5.29  ps=10.58
+XM1C  d1   vbg s    wellb sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.45   pd=5.29  ps=10.58
+XM1D  d1   vbg s    wellb sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.45   pd=5.29  ps=10.58
+XM2A  d2   vbg s    wella sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.45   pd=5.29  ps=10.58
+XM2B  d2   vbg s    wella sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.45   pd=5.29  ps=10.58
+XM2C  d2   vbg s    wella sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.45   pd=5.29  ps=10.58
+XM2D  d2   vbg s    wella sky130_fd_pr__pfet_01v8_lvt w=5    l=5    ad=0.725  as=1.45   pd=5.29  ps=10.58
 
 * Drain sinks, two fingers (1.0 uA) a side. A finger is two stacked
 * L = 20 um devices (the longest bin) because the sink noise current
