@@ -454,18 +454,21 @@ converge there, while qmatch and qstep fall back at q = 47 and tune at
 f = 63 (at ss also at f = 0). qhigh (f = 63, q = 47) converges at ss. The lone DDCC (ddcc_gain) had the same failure at ff, -40 C,
 1.95 V with 1000 DC iterations and converges with 10000. For the whole
 biquad, nodesets on vcm and on the half-supply divider, a warm-up with the
-settle pin held high and then released, a warm-up at 27 C carried to -40 C,
-and itl1 of 10000 with or without itl2 of 1000 were all tried, and none gave
-a point. This is reported as a circuit miss. At -40 C the DC feedback of each
+settle pin held high and then released in the same control section, a
+warm-up at 27 C carried to -40 C, and itl1 of 10000 with or without itl2 of
+1000 were all tried, and none gave a point. At -40 C the DC feedback of each
 DDCC passes only through its cut-off pseudo-resistors, near 1e17 Ohm, so its
-wells and x have no defined bias, and three converged solves of the same
-DDCC point put x 40 mV apart.
+wells hang on the gmin of the junctions around them, and three converged
+solves of the same DDCC point put x 40 mV apart.
 
-The fixture's nodesets on d1 name xdut.xuN.xddcc.d1, which does not exist
-(d1 is a port of the DDCC), and ngspice ignores them with a warning in every
-biquad run. Aiming them at xdut.xuN.d1 does not change the result above. The
-fixture is left unchanged, because a new starting point for every bench needs
-its own run of the locked corners.
+The released point exists at f = 19 and f = 0 (q = 16). A solve with the
+settle pin held converges, and the released solve converges too when every
+node voltage of the held solve is given to it as a nodeset. The wells then
+sit 140 mV below vcm, and resp and power on that point pass the measurement
+code. The benches have no way yet to carry node voltages from one solve into
+the next, so they still fall back. At f = 63 the solve with the settle pin
+held falls back as well. The design note "Biquad at -40 C: no operating
+point at some crossings and codes" gives the runs.
 
 3.2 x offset of the wells at -40 C
 ----------------------------------
