@@ -47,10 +47,10 @@ None is committed. The start of attempt 17 reaches the released point at f = 19 
 
 Two routes remain open:
 
-- A bench that runs ngspice twice (a command bench in the sign-off configuration): the solve with settle held writes its node voltages, and the released deck includes them as nodesets. This also needs a start for f = 63, where the held solve itself fails.
+- A bench that runs ngspice twice (a command bench in the sign-off configuration): the solve with settle held writes its node voltages, and the released deck includes them as nodesets. At typical this start gives the bench's own figures (attempt 25). It also needs a start for f = 63, where the held solve itself fails.
 - A DC path for the pair wells that dominates gmin at -40 C. By hand analysis, the same conductance from each well of a DDCC to vcm keeps the DC transfer, because the two currents cancel in the x loop. It must stay well above the pseudo-resistors at 85 C (245 GOhm) to keep the noise and the input divider, and below a few TOhm at -40 C to outweigh the junction gmin on each well (roughly 2e-14 S), and a single MOS or junction leakage changes by far more than that ratio over 125 C. It belongs with the pseudo-resistors of the DDCC and was not tried in the product.
 
-Attempts 1 to 8 were run before the summers were rewired, attempts 9 to 24 after, all at ff, -40 C, 1.95 V and f = 19, q = 16 unless the row says otherwise. Table 2 lists them.
+Attempts 1 to 8 were run before the summers were rewired, attempts 9 to 25 after, all at ff, -40 C, 1.95 V and f = 19, q = 16 unless the row says otherwise. Table 2 lists them.
 
 | Attempt | Run | Result |
 |---|---|---|
@@ -78,6 +78,7 @@ Attempts 1 to 8 were run before the summers were rewired, attempts 9 to 24 after
 | 22 | the fixture's 56 nodesets at the values of 16, and the same with the wells at 0.836 V | fallback in both |
 | 23 | tune: the start of 16 and 17 at f = 0, and at f = 63 | f = 0: held solve by dynamic gmin, released solve by plain Newton, f0_min 0.677 kHz. f = 63: held solve falls back; from the f = 19 held point it fails dynamic and true gmin stepping (stopped there); it converges with an ideal bank (true gmin), ideal bias loops, ideal vbg alone or ideal vcm alone, and falls back from the node voltages of the solve with ideal bias loops and from those of the solve with an ideal bank |
 | 24 | tune at f = 63, settle held: Sparse in place of KLU; itl1 = 10000; and only the ibias link from the bank to the bias loops replaced by an ideal sink and an ideal source | fallback with Sparse; with itl1 = 10000 plain Newton and dynamic gmin stepping fail (stopped in true gmin stepping); fallback with the ibias link broken |
+| 25 | resp at typical: signoff sim, then the start of 16 and 17 by hand on its saved deck | the released solve converges by plain Newton and gives the figures of the bench's own solve (f0 10.008 kHz, peak_db 1.046 dB, lp_atten_db 51.71 dB) |
 
 The temperature continuation (a DC sweep of temp from 27 C) needed dynamic gmin stepping at every 1 C step, about 60 s a step, and was stopped at 22 C. A 50 ms transient operating point was stopped before it ended.
 
@@ -85,4 +86,4 @@ The temperature continuation (a DC sweep of temp from 27 C) needed dynamic gmin 
 
 Attempts 1 to 8: the crossings table through `make crossings`, then the saved resp deck of ff, -40 C, 1.95 V and the saved qmatch deck of tt, -40 C, 1.8 V, run again by hand with ngspice 45 and the start-up file that signoff writes.
 
-Attempts 9 and 10: `signoff sim signoff/biquad.toml BENCH --corner fast_hot --at temp=-40 --at vdd=1.95 -j 1` for resp, ddcc_gain, ta_block and bias_block. Attempts 11 to 24: the saved resp deck of attempt 9, with its control section replaced and the biquad or its fixture changed in a scratch copy, run by hand with ngspice 45 and the same start-up file. In 20, 21 and 23 the released solve was written to run.log, resp.txt or tune_low.txt as the bench writes them, and benches/measure.py read them with SIGNOFF_DIR and SIGNOFF_TEMP set. No product or bench file was changed, so the locked corners were not run again.
+Attempts 9 and 10: `signoff sim signoff/biquad.toml BENCH --corner fast_hot --at temp=-40 --at vdd=1.95 -j 1` for resp, ddcc_gain, ta_block and bias_block. Attempts 11 to 24: the saved resp deck of attempt 9, with its control section replaced and the biquad or its fixture changed in a scratch copy, run by hand with ngspice 45 and the same start-up file. Attempt 25: resp through signoff sim at typical, then its saved deck by hand in the same way. In 20, 21, 23 and 25 the released solve was written to run.log, resp.txt or tune_low.txt as the bench writes them, and benches/measure.py read them with SIGNOFF_DIR and SIGNOFF_TEMP set. No product or bench file was changed, so the locked corners were not run again.
