@@ -86,4 +86,4 @@ The temperature continuation (a DC sweep of temp from 27 C) needed dynamic gmin 
 
 Attempts 1 to 8: the crossings table through `make crossings`, then the saved resp deck of ff, -40 C, 1.95 V and the saved qmatch deck of tt, -40 C, 1.8 V, run again by hand with ngspice 45 and the start-up file that signoff writes.
 
-Attempts 9 and 10: `signoff sim signoff/biquad.toml BENCH --corner fast_hot --at temp=-40 --at vdd=1.95 -j 1` for resp, ddcc_gain, ta_block and bias_block. Attempts 11 to 24: the saved resp deck of attempt 9, with its control section replaced and the biquad or its fixture changed in a scratch copy, run by hand with ngspice 45 and the same start-up file. Attempt 25: resp through signoff sim at typical, then its saved deck by hand in the same way. In 20, 21, 23 and 25 the released solve was written to run.log, resp.txt or tune_low.txt as the bench writes them, and benches/measure.py read them with SIGNOFF_DIR and SIGNOFF_TEMP set. No product or bench file was changed, so the locked corners were not run again.
+Attempts 9 and 10: `signoff sim signoff/biquad.toml BENCH --corner fast_hot --at temp=-40 --at vdd=1.95 -j 1` for resp, ddcc_gain, ta_block and bias_block. Attempts 11 to 24: the saved resp deck of attempt 9, with its control section replaced and the biquad or its fixture changed in a scratch copy, run by hand with ngspice 45 and the same start-up file. Attempt 25: resp through signoff sim at typical, then its saved deck by hand in the same way. In 20, 21, 23 and 25 the released solve was written to run.log, resp.txt or tune_low.txt as the bench writes them, and benches/measure.py read them with SIGNOFF_DIR and SIGNOFF_TEMP set. No product or bench file was changed, so the locked corners were not run again apart from resp at typical in attempt 25.
