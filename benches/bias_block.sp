@@ -68,6 +68,8 @@ print zout_kohm zout_peak_kohm
 destroy all
 
 * ---------------------------------------------------------------- noise
+* KLU has no noise analysis in this ngspice
+option sparse
 noise v(vcm) IAC dec 20 10 20k
 setplot noise2
 let vcm_noise_uvrms = onoise_total * 1e6
