@@ -62,7 +62,7 @@ foreach pin 0.45 $ptop
   alter VB3 dc = $pin
   alter VBB dc = $pin
 
-* f0 sweep with q = 16; I_LSB is iref over the 18 reference units of the bank
+* f0 sweep with q = 16; I_LSB is iref over the 19 reference units of the bank
   alter VQ0 dc = 0
   alter VQ1 dc = 0
   alter VQ2 dc = 0
@@ -85,7 +85,7 @@ foreach pin 0.45 $ptop
     alter VF4 dc = $&b4
     alter VF5 dc = $&b5
     op
-    let ideal = ($code + 1) * 100e-9 / 18
+    let ideal = ($code + 1) * 100e-9 / 19
     let e1 = abs(-i(VI1) / ideal - 1) * 100
     let e2 = abs(-i(VI2) / ideal - 1) * 100
     if e1 > $f_worst

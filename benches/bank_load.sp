@@ -49,7 +49,7 @@ XTA3 cm cm cm cm pin3 vdd 0 ta
 .control
 set num_threads=1
 let vddv = vddc
-let lsb  = 100e-9 / 18
+let lsb  = 100e-9 / 19
 
 set f_worst   = 0
 set q_worst   = 0
@@ -59,8 +59,8 @@ set codes_run = 0
 
 * ---------------------------------------------------------------- code grid
 * The pin voltage falls monotonically with the TA bias current, so the grid
-* holds both ends of it (f = 0, q = 0 gives 0.23 nA into TA3 and f = 63,
-* q = 63 gives 950 nA) and the nominal codes between.
+* holds both ends of it (f = 0, q = 0 gives 0.22 nA into TA3 and f = 63,
+* q = 63 gives 900 nA) and the nominal codes between.
 echo "f  q  v_pin1  v_pin2  v_pin3  iset1_na  iset3_na  e1_pct  e2_pct  e3_pct"
 foreach fcode 0 19 63
   foreach qcode 0 16 47 63

@@ -9,7 +9,7 @@ bias_block: bulk_bias levels, impedance, replica and supply current
 
 * ---------------------------------------------------------------- supply and bias
 VDD   vdd   0     {vdd}
-IBIAS ibias 0     0.45u
+IBIAS ibias 0     0.42u
 
 XDUT  ibias vcm vcm vbg vbg vdd 0 bulk_bias
 

@@ -9,8 +9,8 @@
 * ---------------------------------------------------------------- supplies and bias
 vsupply  vdd 0   {vdd}
 vmid     vcm 0   {vdd/2}
-* the bank's DDCC bias (ten units at iref / 18)
-ibias    ib  0   1.12u
+* the bank's DDCC bias (ten units at iref / 19)
+ibias    ib  0   1.06u
 
 * vbg from a replica pair device at 1 uA with source and well at vcm
 xrep1 vbg vbg vcm vcm sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=0.725 as=1.0875 pd=5.29 ps=7.935
@@ -38,9 +38,9 @@ vsettle settle 0 dc 0
 
 * ---------------------------------------------------------------- device and load
 * The whole DDCCTA, its TA reading x as TA1 reads hp in the biquad, at the
-* bias of the top f0 code (64 units of 5.56 nA), both outputs to vss
-xdut yp1 yp2 yn1 yn2 x vcm x 0 0 ib iset_load vbg vcm settle vdd 0 ddccta
-iload iset_load 0 356n
+* bias of the top f0 code (64 units of 5.26 nA), both outputs to vss
+xdut yp1 yp2 yn1 yn2 x x vcm 0 0 ib iset_load vbg vcm settle vdd 0 ddccta
+iload iset_load 0 337n
 .include ../cells/ddccta.spice
 
 * 0.5 pF output pin load

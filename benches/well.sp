@@ -28,10 +28,10 @@ let fwd_u3a = v(xdut.xu3.xddcc.s) - v(xdut.xu3.wella)
 let fwd_u3b = v(xdut.xu3.xddcc.s) - v(xdut.xu3.wellb)
 
 * well DC minus the mean of its three inputs
-let err_u1a = v(xdut.xu1.wella) - (v(lp) + v(vcm) + v(vcm)) / 3
-let err_u1b = v(xdut.xu1.wellb) - (v(vin) + v(xdut.r) + v(hp)) / 3
-let err_u2a = v(xdut.xu2.wella) - (v(lp) + v(vcm) + v(vcm)) / 3
-let err_u2b = v(xdut.xu2.wellb) - (v(hp) + v(vcm) + v(notch)) / 3
+let err_u1a = v(xdut.xu1.wella) - (v(vin) + v(xdut.r) + v(vcm)) / 3
+let err_u1b = v(xdut.xu1.wellb) - (v(lp) + v(vcm) + v(hp)) / 3
+let err_u2a = v(xdut.xu2.wella) - (v(vin) + v(xdut.r) + v(vcm)) / 3
+let err_u2b = v(xdut.xu2.wellb) - (v(vcm) + v(vcm) + v(notch)) / 3
 let err_u3a = v(xdut.xu3.wella) - (v(xdut.a) + v(vcm) + v(vcm)) / 3
 let err_u3b = v(xdut.xu3.wellb) - (v(vcm) + v(vcm) + v(bp)) / 3
 

@@ -4,17 +4,12 @@
 .subckt biquad vin lp bp hp notch vcm iref f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 settle vdd vss
 
 * ------------------------------------------------------------ summers and integrators
-* U1 gives -hp = lp - vin - r and U2 gives notch = lp - (-hp), so vin and r
-* sit on the x side of U1, whose wells then follow lp / 3 alone, and U2 holds
-* neither vin nor r. A high-impedance node on a well that moves with vin picks
-* it up through CB, which put about vin / 30 on lp and vin / 2 on r above the band.
-* TA1 reads -hp the other way round, so a still integrates hp.
 * The unused TA outputs (on of U1, op of U3) go to vss, where their current
 * loads no signal node; the mirror feeding each has no path back into its TA.
-*   yp1 yp2 yn1 yn2 x     tp  tn op on    ib  iset  vbg vcm
-xu1 lp  vcm vin r   hp    vcm hp a  vss   ib1 iset1 vbg vcm settle vdd vss ddccta
-xu2 lp  vcm hp  vcm notch a   vcm lp r     ib2 iset2 vbg vcm settle vdd vss ddccta
-xu3 a   vcm vcm vcm bp    r   vcm vss r     ib3 iset3 vbg vcm settle vdd vss ddccta
+*   yp1 yp2 yn1 yn2 x     tp tn  op on    ib  iset  vbg vcm
+xu1 vin r   lp  vcm hp    hp vcm a  vss   ib1 iset1 vbg vcm settle vdd vss ddccta
+xu2 vin r   vcm vcm notch a  vcm lp r     ib2 iset2 vbg vcm settle vdd vss ddccta
+xu3 a   vcm vcm vcm bp    r  vcm vss r     ib3 iset3 vbg vcm settle vdd vss ddccta
 
 * ------------------------------------------------------------ integrating capacitors
 * Four repeated 2.5 pF units each, bottom plate on vss, so that C1 and C2 match

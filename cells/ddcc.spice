@@ -136,10 +136,8 @@ XMRS4 nrs3 nb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145  as
 XMR1  gp   gr   nr1  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.9  l=20   ad=0.261  as=0.261  pd=2.38  ps=2.38
 XMR2  nr1  gr   ib   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.9  l=20   ad=0.261  as=0.261  pd=2.38  ps=2.38
 
-* CC1 0.97 pF, ten times the pull-up gate. CC2 0.21 pF is set by U1, whose
-* well B holds vin and node r: r floats above 100 kHz, so that well has less
-* capacitance to ground and a larger x feedback factor than the others.
-* 0.153 pF left U1 41 deg at fast_hot (913 kHz); 0.21 pF gives 51 deg.
+* CC1 0.97 pF, ten times the pull-up gate; CC2 0.153 pF sets the loop's
+* unity gain near 0.95 MHz with 63 deg at fast_hot
 XCC1  d2   gp  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCC2  d2   x   sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+XCC2  d2   x   sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 .ends ddcc

@@ -10,8 +10,8 @@
 
 * ---------------------------------------------------------------- bias
 * PMOS unit 24/1.5 under a 64/0.5 self-cascode top, 20 nA a unit at
-* Iset = 100 nA. W/L 16 keeps iset between 0.55 V (950 nA, slow_cold) and
-* vdd - 0.32 V (0.23 nA, fast_hot), inside the tune_bank pin range; a
+* Iset = 100 nA. W/L 16 keeps iset between 0.55 V (900 nA, slow_cold) and
+* vdd - 0.32 V (0.22 nA, fast_hot), inside the tune_bank pin range; a
 * longer unit left it at 0.54 V at 100 nA.
 
 * iset diode, five units (Iset)

@@ -45,25 +45,13 @@ X2 d g vss tune_bank_leg16
 * voltage. The switch is standard-Vt and 4 um long to keep its off leakage
 * near 1 pA at 85 C. The second inverter's NMOS is long too, because its
 * leakage is drawn from iref while the leg is on.
-.subckt tune_bank_switch out d bit vcas vdd vss ad_out=0.122 pd_out=1.42
+.subckt tune_bank_switch out d bit vcas vdd vss
 XMN1 bitb bit  vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP1 bitb bit  vdd  vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMN2 en   bitb vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=4   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP2 en   bitb vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMS  out  en   d    vss sky130_fd_pr__nfet_01v8     w=0.42 l=4   ad={ad_out} as=0.122 pd={pd_out} ps=1.42
+XMS  out  en   d    vss sky130_fd_pr__nfet_01v8     w=0.42 l=4   ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends tune_bank_switch
-
-* ---------------------------------------------------------------- steering leg switch
-* An off leg dumps its current to vdd instead of stopping. Its node then sits
-* near vdd, above the output, so the off switch has its gate a volt or more
-* below its source and leaks nothing; with the leg node at vss the six off
-* Q switches leaked 10 pA into iset3 at 85 C, 4.8 % of the q = 0 current at
-* f = 0. The dump device is long to keep its own leakage into an enabled leg
-* near 1 pA.
-.subckt tune_bank_steer out d bit vcas vdd vss ad_out=0.122 pd_out=1.42
-XSW  out  d    bit  vcas vdd vss tune_bank_switch ad_out={ad_out} pd_out={pd_out}
-XMD  d    bit  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4   ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends tune_bank_steer
 
 * ---------------------------------------------------------------- bias cell unit
 * Moderate inversion at 100 nA keeps the DDCC and bulk bias mirrors small.
@@ -77,11 +65,12 @@ XM2 d g s   vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   ad=2.32  as=2.32  pd=16.
 + iset1 iset2 iset3 ibias vdd vss
 
 * reference diode
-* I_LSB is iref over the unit count here (18 units, 5.56 nA). Add or remove
-* units on these lines to move I_LSB and so centre f0. 18 units put f0 at
-* 10.0 kHz at the nominal codes with lp on two DDCC inputs; 19 gave 9.50 kHz.
+* I_LSB is iref over the unit count here (19 units, 5.26 nA). Add or remove
+* units on these lines to move I_LSB and so centre f0. 19 units put f0 at
+* 10 kHz at the nominal codes; 20 units gave 9.64 kHz.
 XREF16 vg   vg   vss tune_bank_leg16
 XREF2  vg   vg   vss tune_bank_leg2
+XREF1  vg   vg   vss tune_bank_unit
 
 * The top diode lifts iref to the vcas rail that gates every leg switch.
 * It is as long as the switch, so an enabled leg sits a few tenths of a volt
@@ -97,12 +86,12 @@ XF3    fl3  vg vss tune_bank_leg8
 XF4    fl4  vg vss tune_bank_leg16
 XF5    fl5  vg vss tune_bank_leg32
 XSFON  fsum flon vdd iref vdd vss tune_bank_switch
-XSF0   fsum fl0 f0  iref vdd vss tune_bank_steer
-XSF1   fsum fl1 f1  iref vdd vss tune_bank_steer
-XSF2   fsum fl2 f2  iref vdd vss tune_bank_steer
-XSF3   fsum fl3 f3  iref vdd vss tune_bank_steer
-XSF4   fsum fl4 f4  iref vdd vss tune_bank_steer
-XSF5   fsum fl5 f5  iref vdd vss tune_bank_steer
+XSF0   fsum fl0 f0  iref vdd vss tune_bank_switch
+XSF1   fsum fl1 f1  iref vdd vss tune_bank_switch
+XSF2   fsum fl2 f2  iref vdd vss tune_bank_switch
+XSF3   fsum fl3 f3  iref vdd vss tune_bank_switch
+XSF4   fsum fl4 f4  iref vdd vss tune_bank_switch
+XSF5   fsum fl5 f5  iref vdd vss tune_bank_switch
 
 * f0 total turned up
 * Standard-Vt mirror under a low-Vt cascode on the same gate line. The Vt
@@ -134,19 +123,17 @@ XQ2    ql2   qg vss tune_bank_leg4
 XQ3    ql3   qg vss tune_bank_leg8
 XQ4    ql4   qg vss tune_bank_leg16
 XQ5    ql5   qg vss tune_bank_leg32
-* The Q switches share their iset3 drains in pairs, which halves the drain
-* junction that leaks into iset3 (0.29 pA a switch at 85 C with its own).
-XSQON  iset3 qlon vdd iref vdd vss tune_bank_switch ad_out=0.061 pd_out=0.71
-XSQ0   iset3 ql0  q0  iref vdd vss tune_bank_steer  ad_out=0.061 pd_out=0.71
-XSQ1   iset3 ql1  q1  iref vdd vss tune_bank_steer  ad_out=0.061 pd_out=0.71
-XSQ2   iset3 ql2  q2  iref vdd vss tune_bank_steer  ad_out=0.061 pd_out=0.71
-XSQ3   iset3 ql3  q3  iref vdd vss tune_bank_steer  ad_out=0.061 pd_out=0.71
-XSQ4   iset3 ql4  q4  iref vdd vss tune_bank_steer  ad_out=0.061 pd_out=0.71
-XSQ5   iset3 ql5  q5  iref vdd vss tune_bank_steer
+XSQON  iset3 qlon vdd iref vdd vss tune_bank_switch
+XSQ0   iset3 ql0  q0  iref vdd vss tune_bank_switch
+XSQ1   iset3 ql1  q1  iref vdd vss tune_bank_switch
+XSQ2   iset3 ql2  q2  iref vdd vss tune_bank_switch
+XSQ3   iset3 ql3  q3  iref vdd vss tune_bank_switch
+XSQ4   iset3 ql4  q4  iref vdd vss tune_bank_switch
+XSQ5   iset3 ql5  q5  iref vdd vss tune_bank_switch
 
 * ---------------------------------------------------------------- DDCC and bulk bias
-* 44 nA from the reference, five times up in PMOS, then 220 nA into a
-* two-unit diode whose outputs give 1.1 uA and 0.44 uA.
+* 40 nA from the reference, five times up in PMOS, then 200 nA into a
+* two-unit diode whose outputs give 1.0 uA and 0.4 uA.
 XBL    pb   vg   vss tune_bank_leg8
 XPB    pb   pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPBO1  nb   pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58

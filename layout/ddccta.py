@@ -701,7 +701,7 @@ def draw_ddcc():
     floor.band(place_row(layout, [
         mim_unit(layout, 22, 22, "d2", "gp"),
         mim_unit(layout, 12.25, 12.25, "d1", "vss"),
-        mim_unit(layout, 10.2, 10.2, "d2", "x"),
+        mim_unit(layout, 8.6, 8.6, "d2", "x"),
     ], gap=0.0))
 
     floor.finish(DDCC_PORTS)
