@@ -43,7 +43,7 @@ Table 1 lists the pins of the biquad cell.
    * - lp, bp, hp, notch
      - output
      - filter outputs around vcm; lp is the C2 node (load 0.5 pF at most),
-       the others are DDCC x terminals (0.5 pF); hp is inverted
+       the others are DDCC x terminals (0.5 pF)
    * - vcm
      - output
      - buffered half supply, the reference of every output
@@ -68,8 +68,8 @@ Table 1 lists the pins of the biquad cell.
 ============
 
 The f0 code sets the two integrator transconductors to g_f = (f + 1) I_LSB
-times 6.65 per volt at typical (ta_block bench, Iset 100 nA), with I_LSB = iref / 18 = 5.56 nA, so f = 19
-gives 10 kHz with the DDCC inputs that load C1 and C2. The Q code sets the damping transconductor to g_q = g_f (q + 1) /
+times 6.65 per volt at typical (ta_block bench, Iset 100 nA), with I_LSB = iref / 19 = 5.26 nA, so f = 19
+gives 10 kHz. The Q code sets the damping transconductor to g_q = g_f (q + 1) /
 24, so Q = (q + 1) / 24: q = 16 gives 0.708 and q = 47 gives 2.00. Each bank
 keeps one unit leg on, so no code turns a transconductor off.
 
@@ -77,16 +77,7 @@ keeps one unit leg on, so no code turns a transconductor off.
 
    D(s)  = s^2 C^2 + s C g_f^2 / g_q + g_f^2
    lp    = g_f^2 / D         bp = s C g_f / D
-   hp    = -s^2 C^2 / D      notch = (s^2 C^2 + g_f^2) / D
-
-The hp output is inverted. U1 forms -hp = lp - vin - r and U2 forms
-notch = lp + hp, so that vin and r stay off every well that a
-high-impedance node sits on (lp, r). The notch therefore takes U1's tracking
-error at unity, and its null needs lp, which is Q times vin at f0, to cancel.
-In hand-run copies of the resp and noise decks (design review, section 6,
-with CC2 at 0.153 pF) the null at f0 was 33.0 dB deep at q = 16 and 23.7 dB
-at q = 47 at typical, and the notch noise from 10 Hz to 20 kHz at fast_hot
-was 325 uVrms.
+   hp    = s^2 C^2 / D       notch = (s^2 C^2 + g_f^2) / D
 
 At power-up settle is held high while vdd ramps and for at least 1 ms after
 vdd is within its range, and then driven low. The wells keep the charge
@@ -363,7 +354,7 @@ Supply
 Capacitor size
    C1 and C2 are 10 pF MIM capacitors instead of 0.26 nF, so the transconductors
    run at 100 nA instead of 5 uA for the same 10 kHz. That brings the filter
-   from 374 uW to about 56 uW, and it puts the TAs in weak inversion, where g
+   from 374 uW to about 52 uW, and it puts the TAs in weak inversion, where g
    follows Iset to within 5 % from 5 nA to 340 nA (ta_block bench at
    typical, swept over Iset).
 
@@ -472,7 +463,7 @@ in the DDCCTA wrapper, so the same reading serves an extracted cell.
 
 The sign-off plants two faults, each in a copy of the project. In the
 circuit, the iset pins of U2 and U3 are swapped in the biquad, so TA2 runs on
-the Q current; f0 falls to about 8.4 kHz, and the centre_typical row must
+the Q current; f0 falls to about 8.25 kHz, and the centre_typical row must
 fail. A swapped y input of the hp summer was tried first, but it turns the
 loop to positive feedback, and the response then has no LP phase crossing to
 measure. In the layout, the two upper islands of the input pair take each

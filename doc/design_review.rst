@@ -496,3 +496,8 @@ faults found.
      - Both corrected; the datasheet paragraph is written from the named
        sign-off run.
      - resp at the three corners.
+
+The rewired summers were later withdrawn, with CC2 and the block fixtures
+back as before, because the full sign-off run of them lost 3 of the 30
+Q-mismatch operating points that the old circuit solves (design note on the
+summer wells, section 3). S1 to S5 apply to that arrangement if it returns.

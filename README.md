@@ -5,17 +5,17 @@ plume-biquad is a tunable second-order filter for the front end of a machine-vib
 The filter is a gm-C two-integrator loop of three DDCCTAs (a DDCC followed by a weak-inversion transconductor) and two grounded 10 pF MIM capacitors. Each DDCC sums its inputs on a multiple-input bulk-driven PMOS pair: every y input reaches the n-well of its input device through a 1.0 pF MIM capacitor shunted by a cut-off MOS resistor, and each input device has its own n-well. A static settle pin sets the wells at power-up.
 
 ```
- vin ──┐
-       ▼
-   U1 summer: -hp = lp - vin - r ──► U2 summer: notch = lp - (-hp)
-       │ TA1 (g_f) reads -hp inverted, op → a
+ vin ──┬─────────────────────────────────┐
+       ▼                                 ▼
+   U1 summer: hp = vin + r - lp      U2 summer: notch = vin + r
+       │ TA1 (g_f) reads hp, op → a
        ▼
    node a (C1) = bp ──► U3 buffer: bp
        │ TA2 (g_f) reads a
        ├─ op → node b (C2) = lp
        └─ on (x4) → r = -(g_f / g_q) bp,   TA3 (g_q) reads r, on (x4) → r
 
-   w0 = g_f / C,   Q = g_q / g_f = (q + 1) / 24,   g_f = (f + 1) I_LSB * 6.65 V^-1,   I_LSB = iref / 18
+   w0 = g_f / C,   Q = g_q / g_f = (q + 1) / 24,   g_f = (f + 1) I_LSB * 6.65 V^-1
 ```
 
 ## Results

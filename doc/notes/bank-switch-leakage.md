@@ -12,7 +12,7 @@ The switch was made 0.42/4, which leaks 1.7 pA alone at the same bias. In the ba
 
 A deck of lone switch devices at 1.55 V (typical and fast_hot), and an operating-point probe of the bank at f = 0, fast_hot, comparing the f0 bank total with the current of its always-on unit.
 
-## 4. Off legs steered to vdd
+## 4. Off legs steered to vdd (withdrawn)
 
 With the bank loaded by real TAs (the bank_load bench), f = 0, q = 0 at fast_hot put 4.8 % more current into TA3 than iset1 (q + 1) / 24: the six off Q switches sat with their source at 0 V and 1.55 V across them, and leaked 10 pA into a 0.23 nA output. Each switched leg now has a long PMOS from vdd to its leg node, gated by the code pin. An off leg dumps its current to vdd, its node rises to within a millivolt of vdd, and the off switch then has its gate 1.55 V below its lower terminal (the output) and passes 1e-33 A in the operating point. Table 1 gives the bank_load figures at fast_hot.
 
@@ -27,3 +27,5 @@ The 1.01 % that remained was the drain junction of the seven Q switches on iset3
 With the steered legs bank_load gives 0.187 % and 0.041 % at typical and 0.129 % and 0.041 % at slow_cold (f0 and Q ratios), with the lowest iset pin at 0.546 V at slow_cold and the highest 0.395 V below vdd at fast_hot.
 
 Runs: bank_load through signoff sim at the three corners, bank_codes at fast_hot, and a hand-run copy of the bank_load deck at f = 0, q = 0 printing each switch's drain current and junction currents.
+
+The steered legs were taken out again. With them, and the old summers, 2 of the 30 Q-mismatch samples of q_mismatch fell back to a transient operating point, where the old bank solves all 30 (signoff sim of qmatch at typical on copies of commit af5d9f1). bank_load_q_ratio is pending again at 4.80 % at fast_hot.

@@ -43,3 +43,5 @@ The row low_code_nodes stays a miss for samples 2, 3 and 5, and the seeds stay a
 ## 3. Run
 
 The lowcode bench ran through `signoff sim` at typical (ten samples, 5 minutes, one thread) on the extracted DDCC and TA. It gave the first table, with samples 2, 3 and 5 falling back. The other runs were hand runs of the saved deck of sample 2, or of sample 1 for its node voltages, in scratch copies with ngspice 45 and the hs compatibility mode. The configuration's options (gmin 1e-15, KLU, itl1 1000, noopiter) were kept in each run. The sources on r and lp existed only in those copies. Samples 3 and 5 were not run by hand. The three corners were not run, because nothing in the product changed.
+
+These runs were made with the rewired summers, which were withdrawn afterwards (design note on the summer wells, section 3). With the old summers and bank, lowcode at typical loses sample 2 alone and the other nine give 33 mV to 239 mV, notch included.

@@ -10,7 +10,7 @@ The lp floor has a second cause that no bias change can remove. lp reaches well 
 
 ## 2. Fix
 
-The summers were rewired so that no well that r or lp sits on follows vin (see the note on the summer wells). lp_stopband is met at 51.7 dB, and the hp and notch peak fell to 1.05 dB at typical, which is still over its limit.
+Summers rewired so that no well that r or lp sits on follows vin met lp_stopband (51.7 dB) and brought the peak to 1.05 dB, but they lost Q-mismatch operating points and were withdrawn (see the note on the summer wells). The rows hp_notch_peak and lp_stopband stay pending.
 
 ## 3. Run
 

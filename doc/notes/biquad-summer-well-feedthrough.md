@@ -1,4 +1,4 @@
-# Biquad: vin reached lp and r through the summer wells
+# Biquad: vin reaches lp and r through the summer wells
 
 ## 1. Cause
 
@@ -37,6 +37,10 @@ The new summers took 13 deg of phase margin from U1's x loop, and CC2 of every D
 
 lp_stopband is met. hp_notch_peak is still over its 1 dB. A scratch copy of attempt 3 at typical with an ideal negative capacitor on r shows where the rest comes from: -0.5 pF brings the hp peak from 1.00 dB to 0.78 dB at 43 kHz, and -1.0 pF to 0.58 dB. So r's own load (U1's CB, TA3's input pair and the on drains, with the on lag of TA2) accounts for about 0.45 dB, and the remaining 0.6 dB is the phase lag of U1 itself, 0.057 of vin in quadrature at 43 kHz. Either needs a faster block (the TA on path, or the DDCC's x loop) and none was tried, so hp_notch_peak stays pending.
 
-## 3. Run
+## 3. Withdrawn
+
+The rewired summers and the 18-unit reference were taken out again, with CC2 back at 0.153 pF, because the full sign-off run of them (clean clone of commit af5d9f1) lost operating points that the old circuit had: 3 of the 30 Q-mismatch samples of q_mismatch (samples 2, 7 and 13) fell back to a transient point, against none before. A copy with the old summers and the old bank solved all 30 with the same solver settings, and the new summers with the old bank lost 3 (samples 2, 7 and 17). At DC the filter loop closes through U1, whose wells hang on the pair junctions and gmin when cold or at 27 C (design note on the low-code operating point), and the new summers change what those wells see; which part of the change costs the points was not traced. The same run also showed a kick ratio of 0.144 at fast_hot (notch rings with U1 at about 900 kHz; CC2 of 12 um square brought it to 0.064 in a hand run) and ddcc_x_offset at 30.7 mV with the fixture at the bank's 1.12 uA. hp_notch_peak and lp_stopband are pending again with the old figures. The arrangement stands as the fix for both once U1's wells have a defined DC level.
+
+## 4. Run
 
 signoff sim of resp at typical and fast_hot for each attempt, qstep and power at typical and noise at fast_hot where the table shows them, on the extracted DDCC and TA. The split of the remaining peak comes from the saved resp deck of attempt 3 at typical, run by hand with v(xdut.r), v(xdut.a) and the U1 wells written and a capacitor of -0.5 pF or -1.0 pF from xdut.r to ground.

@@ -4,7 +4,7 @@
 
 The bias units were first 8/4 under 16/1 standard-Vt PMOS. At slow_cold the iset pin sat at 0.54 V for Iset = 100 nA, below the 0.6 V at which bank_codes then checked the tune_bank outputs. The unit became 24/1.5 under 64/0.5 (W/L 16), which holds 0.65 V at 100 nA there.
 
-The TA bias current spans more than three decades over the codes, from 0.22 nA into TA3 at f = 0, q = 0 to 900 nA at f = 63, q = 63. With the W/L 16 unit the pin still fell to 0.55 V at the top code at slow_cold, and to 0.59 V in TA1 and TA2 (337 nA at f = 63). At the other end, the pin of TA3 at f = 0, q = 0 rose to vdd - 0.39 V at fast_hot (vdd - 0.32 V on the schematic), just above the vdd - 0.4 V top end of the checked range. Table 1 gives the pin voltage of one TA fed from an ideal current source. These currents are those of I_LSB = iref / 19; with the reference of 18 units that the bank has now, the span is 0.23 nA to 950 nA, and the bank_load figures with it and with the steered legs are in the note on leg switch leakage, section 4.
+The TA bias current spans more than three decades over the codes, from 0.22 nA into TA3 at f = 0, q = 0 to 900 nA at f = 63, q = 63. With the W/L 16 unit the pin still fell to 0.55 V at the top code at slow_cold, and to 0.59 V in TA1 and TA2 (337 nA at f = 63). At the other end, the pin of TA3 at f = 0, q = 0 rose to vdd - 0.39 V at fast_hot (vdd - 0.32 V on the schematic), just above the vdd - 0.4 V top end of the checked range. Table 1 gives the pin voltage of one TA fed from an ideal current source. These currents are those of I_LSB = iref / 19.
 
 | Iset | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -38,7 +38,7 @@ bank_codes now holds every output at 0.45 V and at vdd - 0.25 V, about 0.1 V bey
 | slow_cold | 0.549 V | 0.867 V | 0.13 | 0.041 |
 | fast_hot | 1.182 V | 1.555 V | 0.55 | 4.80 |
 
-The q error at fast_hot is not a pin effect. At f = 0, q = 0 TA3 receives 0.231 nA against 0.220 nA, because the six off Q-leg switches leak 10 pA at 85 C with their drains at 1.56 V. With those six switches taken out of a copy of the bank, the same point reads 0.28 %. bank_q_ratio sweeps Q at f = 19 alone, where one Q unit carries 4.4 nA and the same leakage is 0.27 %. The note on leg switch leakage (section 4) gives the fix: off legs now steer their current to vdd, and the Q switches share their drains, which brings the point to 0.54 %.
+The q error at fast_hot is not a pin effect. At f = 0, q = 0 TA3 receives 0.231 nA against 0.220 nA, because the six off Q-leg switches leak 10 pA at 85 C with their drains at 1.56 V. With those six switches taken out of a copy of the bank, the same point reads 0.28 %. bank_q_ratio sweeps Q at f = 19 alone, where one Q unit carries 4.4 nA and the same leakage is 0.27 %. The row bank_load_q_ratio is open for this reason. Steering the off legs to vdd brought the point to 0.54 % but was withdrawn (note on leg switch leakage, section 4).
 
 Table 4 gives the bank_codes figures with the widened range, beside those of the last sign-off run with the old one (0.6 V and vdd - 0.4 V).
 
