@@ -430,6 +430,47 @@ ff_passive_high and tune at ss_cold_high and ss_passive_low; with Sparse
 and 1000 those decks solve too. At ff_cold_high no setting tried gives a
 point (section 3.1).
 
+2.2 Operating points of every deck, rewired summers
+---------------------------------------------------
+
+``benches/crossings.py run --op`` (``make crossings-op``) turns every biquad
+deck into one that solves its operating points only, at each code that the
+deck sets, and prints the worst filter node's distance from vcm; the block
+benches run whole. It was run at all twelve crossings on commit 4a448e2,
+whose summers were rewired (design note on the summer wells) and have since
+been withdrawn, so it stands for that circuit; bias_block ran with the deck
+of commit 9f0a888, whose noise analysis goes back to Sparse. The 228 runs
+took 183 CPU minutes. Table 6 lists every run without a true point or with a
+missed row. Every other run solved. The worst filter node was within 20 mV of vcm
+at 85 C and 27 C, and 35 mV to 73 mV from it at -40 C.
+
+.. list-table:: Table 6. Operating-point runs that failed, rewired summers
+   :header-rows: 1
+
+   * - Crossing
+     - Runs with no operating point
+     - Rows missed
+   * - ss_cold_high
+     - resp, well, power, tune, qstep, noise, noise47, kick, thd, bpthd,
+       gpbias (lowcode, qmatch, qhigh and loop solve)
+     -
+   * - ff_cold_high
+     - lowcode, tune, qstep, qhigh, loop, noise, noise47, bpthd (resp,
+       power, qmatch, kick, thd and gpbias solve)
+     -
+   * - ff_cold_low
+     - noise (its Sparse solve for the noise analysis)
+     -
+   * - tt_cold
+     - noise, noise47 (the Sparse solve)
+     -
+   * - ss_hot_low, ff_hot_low
+     -
+     - ddcc_x_swing 4.36 % and 3.86 %, the pending row at 1.6 V
+
+The same run on the present circuit was started on commit bb3244a; the
+runs it finished are in section 2.3 if any.
+
 3. Misses
 =========
 
