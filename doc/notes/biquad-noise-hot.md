@@ -25,6 +25,6 @@ The shot term was later compared on the schematic DDCCTA and on the DDCCTA extra
 | .noise of the circuit | 235.9 uVrms | 238.2 uVrms |
 | noise_lp (vn_uvrms) | 263.9 uVrms | 269.7 uVrms |
 
-The wrapper diodes carry the same current in both runs, so the reading survives extraction. The extracted shot term is 7.2 % higher because the drawn source diffusion of each pair finger is 1.45 um2 and 10.58 um against 1.0875 um2 and 7.935 um in the schematic. The well's leakage then flows at a forward bias 14.7 mV lower (n U_T ln 1.33 alone gives 12 mV), which raises 2 q I coth(V / 2 n U_T) by 24 % in power. The transimpedance from each U1 well to lp is about 4 % lower on the extracted cell, which takes part of that back. Both runs meet noise_lp. The schematic pair fingers now carry the drawn source areas, so a schematic run reads the same junction bias as the extraction.
+The wrapper diodes carry the same current in both runs, so the reading survives extraction. The extracted shot term is 7.2 % higher because the drawn source diffusion of each pair finger is 1.45 um2 and 10.58 um against 1.0875 um2 and 7.935 um in the schematic. The well's leakage then flows at a forward bias 14.7 mV lower (n U_T ln 1.33 alone gives 12 mV), which raises 2 q I coth(V / 2 n U_T) by 24 % in power. The transimpedance from each U1 well to lp is about 4 % lower on the extracted cell, which takes part of that back. Both runs meet noise_lp. The schematic pair fingers now carry the drawn source areas. The schematic figures above and the committed noise test cases are from the smaller areas and were not made again.
 
 `make noise-cases` runs the noise bench at fast_hot with `signoff sim --schematic` and on the extracted cells, and copies both sets of tables into the test cases. The pytest cases on them check that measure.py reads the same diode current from both and gives shot terms within 10 % of each other.
