@@ -468,8 +468,36 @@ at 85 C and 27 C, and 35 mV to 73 mV from it at -40 C.
      -
      - ddcc_x_swing 4.36 % and 3.86 %, the pending row at 1.6 V
 
-The same run on the present circuit was started on commit bb3244a; the
-runs it finished are in section 2.3 if any.
+2.3 Operating points of every deck, present circuit
+---------------------------------------------------
+
+The same run on commit bb3244a, whose summers and bank are those of the
+locked-corner sign-off, took 228 runs and 185 CPU minutes. Table 7 lists
+every run without a true point or with a missed row. Every other run solved.
+The worst filter node was within 12 mV of vcm at 85 C and 27 C, and within
+78 mV of it at -40 C.
+
+.. list-table:: Table 7. Operating-point runs that failed, present circuit
+   :header-rows: 1
+
+   * - Crossing
+     - Runs with no operating point
+     - Rows missed
+   * - ff_cold_high
+     - all fifteen biquad decks
+     -
+   * - ss_cold_high, tt_cold
+     - noise, noise47 (the Sparse solve of the noise analysis)
+     -
+   * - ss_passive_low
+     - noise (the Sparse solve)
+     -
+   * - ss_hot_low, ff_hot_low
+     -
+     - ddcc_x_swing 4.44 % and 3.88 %, the pending row at 1.6 V
+
+The block benches (ddcc_gain, ta_block, bias_block, bank_codes) solve at
+every crossing.
 
 3. Misses
 =========
