@@ -466,7 +466,7 @@ at 85 C and 27 C, and 35 mV to 73 mV from it at -40 C.
      -
    * - ss_hot_low, ff_hot_low
      -
-     - ddcc_x_swing 4.36 % and 3.86 %, the pending row at 1.6 V
+     - ddcc_gain_x_swing 4.36 % and 3.86 %, the pending row at 1.6 V
 
 2.3 Operating points of every deck, present circuit
 ---------------------------------------------------
@@ -494,7 +494,7 @@ The worst filter node was within 12 mV of vcm at 85 C and 27 C, and within
      -
    * - ss_hot_low, ff_hot_low
      -
-     - ddcc_x_swing 4.44 % and 3.88 %, the pending row at 1.6 V
+     - ddcc_gain_x_swing 4.44 % and 3.88 %, the pending row at 1.6 V
 
 The block benches (ddcc_gain, ta_block, bias_block, bank_codes) solve at
 every crossing.
