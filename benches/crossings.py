@@ -53,8 +53,7 @@ ORDER = ["resp"] + BLOCKS[:3] + BIQUAD[1:] + BLOCKS[3:]
 # written under OP_OUT from the benches, so they follow every change.
 OP_OUT = Path("build/crossings-op")
 OP_CONFIG = OP_OUT / "op.toml"
-OP_BIQUAD = ["resp", "well", "lowcode", "power", "qmatch", "tune", "qstep", "qhigh",
-             "loop", "noise", "noise47", "kick", "thd", "bpthd", "gpbias"]
+OP_BIQUAD = BIQUAD + ["noise47", "gpbias"]
 OP_ORDER = OP_BIQUAD + BLOCKS
 OP_NODES = ("xdut.a", "lp", "xdut.r", "hp", "bp", "notch")
 ANALYSES = ("ac", "noise", "tran", "op", "dc")
@@ -114,7 +113,7 @@ def op_deck(bench):
     Code changes (alterparam, reset) and option lines are kept in order, so a
     deck that solves two codes gives two points. Loops, alters of AC sources
     and every output line are dropped."""
-    netlist, control, inside = [], [], False
+    netlist, control, inside, solves = [], [], False, 0
     for line in inline(ROOT / "benches" / f"{bench}.sp"):
         word = line.strip().split()[0].lower() if line.strip() else ""
         if word == ".control":
@@ -127,10 +126,9 @@ def op_deck(bench):
         elif word in ("alterparam", "reset", "option"):
             control.append(line.strip())
         elif word in ANALYSES:
-            control.append(f'echo "{measure.MEASURED}"')
-            control.append("op")
-            control += op_print(sum(1 for entry in control if entry == "op"))
-    if "op" not in control:
+            solves += 1
+            control += [f'echo "{measure.MEASURED}"', "op", *op_print(solves)]
+    if not solves:
         raise SystemExit(f"crossings: {bench} has no analysis to make an op")
     return "\n".join(netlist + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
 
@@ -146,9 +144,14 @@ def op_config():
     return "\n".join(lines)
 
 
+def mode(op):
+    """Run folder and bench order of the whole runs or of the operating-point runs."""
+    return (OP_OUT, OP_ORDER) if op else (OUT, ORDER)
+
+
 def command(bench, crossing, op=False):
     corner, _, temp, vdd, passives = CROSSINGS[crossing]
-    out = (OP_OUT if op else OUT) / crossing / bench
+    out = mode(op)[0] / crossing / bench
     name = f"op_{bench}" if op and bench in OP_BIQUAD else bench
     arguments = ["signoff", "sim"]
     if op:
@@ -168,7 +171,7 @@ def command(bench, crossing, op=False):
 # ---------------------------------------------------------------- running
 def run_one(bench, crossing, commit="", op=False):
     arguments = command(bench, crossing, op)
-    log = (OP_OUT if op else OUT) / crossing / f"{bench}.log"
+    log = mode(op)[0] / crossing / f"{bench}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
     with open(log, "w") as stream:
@@ -198,7 +201,7 @@ def run(arguments):
     os.chdir(ROOT)
     OUT.mkdir(parents=True, exist_ok=True)
     PASSIVE_CONFIG.write_text(passive_config())
-    out, order = (OP_OUT, OP_ORDER) if arguments.op else (OUT, ORDER)
+    out, order = mode(arguments.op)
     if arguments.op:
         OP_OUT.mkdir(parents=True, exist_ok=True)
         for bench in OP_BIQUAD:
@@ -413,8 +416,8 @@ def list_table(results, bound, order=ORDER, op=False):
 
 
 def table(arguments):
-    order = OP_ORDER if arguments.op else ORDER
-    out = Path(arguments.out) if arguments.out else ROOT / (OP_OUT if arguments.op else OUT)
+    out, order = mode(arguments.op)
+    out = Path(arguments.out) if arguments.out else ROOT / out
     results, cpu = gather(out, arguments.partial, order)
     bound = bound_rows()
     if arguments.rst:

@@ -245,10 +245,12 @@ def test_falling_frequency():
 
 
 # ---------------------------------------------------------------- commands
-def run_command(bench, folder):
+def run_command(bench, folder, temperature=None):
     if not (folder / "run.log").exists():
         (folder / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
     environment = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
+    if temperature is not None:
+        environment["SIGNOFF_TEMP"] = str(temperature)
     return subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), bench],
                           env=environment, capture_output=True, text=True)
 
@@ -777,9 +779,7 @@ WELLS = [f"u{cell}{well}" for cell in "123" for well in "ab"]
 
 
 def noise_command(folder):
-    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": "85", "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "noise"],
-                            env=environment, capture_output=True, text=True)
+    result = run_command("noise", folder, temperature=85)
     assert result.returncode == 0, result.stderr
     return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
 
