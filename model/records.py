@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# records.py  long model records for the datasheet
+# ----------------------------------------------------------------------------
+"""Writes the records under doc/records from model bench runs.
+
+    python3 model/records.py FOLDER RUN_NAME
+
+FOLDER holds three signoff runs that `make model-records` makes:
+corners/ (the model bench at the three corners), temperature/ (the model
+bench at typical over the temperature range) and noise/ (the noise bench at
+typical). Each model run folder keeps its fitted model, compiled OSDI files
+and corner header, so the records here simulate the very model that the run
+fitted. RUN_NAME names the runs in every record's first line.
+
+Records: the f0 and Q codes of each corner, the f0 by Q grid of each corner,
+LP THD against amplitude at 1 kHz, BP THD against amplitude at f0 (Q codes
+16 and 47), f0 and Q against temperature, and the dynamic range.
+"""
+import math
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import bench  # noqa: E402
+import measure  # noqa: E402
+
+RECORDS = ROOT / "doc" / "records"
+CORNERS = ("typical", "slow_cold", "fast_hot")
+LP_AMPLITUDES_MV = (20, 50, 100, 150, 200, 300, 400, 500, 600, 700, 800)
+BP_AMPLITUDES_MV = (10, 20, 35, 50, 75, 100, 150, 200, 300)
+BP_Q_CODES = (16, 47)
+THD_LIMIT_PCT = 1.0
+
+
+class RecordError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- run folders
+class ModelRun:
+    """One model bench run folder: its header, fitted model and supply."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        for name in ("header.spice", "model_params.spice", "ddccta.osdi", "tune_bank.osdi", "model_codes.csv"):
+            if not (self.folder / name).is_file():
+                raise RecordError(f"{self.folder / name}: no such file; run `make model-records`")
+        header = (self.folder / "header.spice").read_text()
+        self.vdd = self._number(header, r"^\.param vdd\s*=\s*(\S+)")
+        self.temperature = self._number(header, r"^\.temp\s+(\S+)")
+        self.osdi = [self.folder / "ddccta.osdi", self.folder / "tune_bank.osdi"]
+
+    def _number(self, text, pattern):
+        match = re.search(pattern, text, re.M)
+        if not match:
+            raise RecordError(f"{self.folder / 'header.spice'}: no line matching {pattern!r}")
+        return float(match.group(1))
+
+    def codes(self):
+        """{(sweep, code): (f0_khz, q)}, None where the run has no figure."""
+        lines = (self.folder / "model_codes.csv").read_text().splitlines()
+        if not lines or lines[0] != "sweep,code,f0_khz,q":
+            raise RecordError(f"{self.folder / 'model_codes.csv'}: unexpected header")
+        table = {}
+        for line in lines[1:]:
+            words = line.split(",")
+            if len(words) != 4 or words[0] not in ("f", "q"):
+                raise RecordError(f"{self.folder / 'model_codes.csv'}: unparsed line {line!r}")
+            table[(words[0], int(words[1]))] = tuple(float(word) if word else None for word in words[2:])
+        if len(table) != 2 * bench.CODES:
+            raise RecordError(f"{self.folder / 'model_codes.csv'}: {len(table)} codes, {2 * bench.CODES} expected")
+        return table
+
+    def simulate(self, name, control):
+        work = self.folder / "records"
+        work.mkdir(exist_ok=True)
+        shutil.copy(self.folder / ".spiceinit", work / ".spiceinit")
+        header = self.folder / "header.spice"
+        try:
+            bench.run(work, name, bench.model_deck(header, self.folder, self.osdi, control))
+        except bench.BenchError as error:
+            raise RecordError(str(error)) from None
+        return work
+
+
+def model_runs(folder):
+    runs = sorted(Path(folder).glob("spec/model/*"))
+    if not runs:
+        raise RecordError(f"{folder}: no model runs")
+    return [ModelRun(run) for run in runs]
+
+
+def write_record(name, header, rows, comment):
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    lines = [f"# {comment}", header] + [",".join(row) for row in rows]
+    (RECORDS / name).write_text("\n".join(lines) + "\n")
+
+
+def number(value, digits=6):
+    return "" if value is None else f"{value:.{digits}g}"
+
+
+# ---------------------------------------------------------------- codes and grid
+def grid(run):
+    """f0 and Q at every f0 code and Q code; one deck a f0 code."""
+    results = {}
+    for f_code in range(bench.CODES):
+        sweeps = [(f"grid_{q_code}", f_code, q_code) for q_code in range(bench.CODES)]
+        work = run.simulate(f"grid_f{f_code}", bench.sweep_lines(sweeps, run.vdd))
+        for q_code in range(bench.CODES):
+            results[(f_code, q_code)] = bench.response(work, f"grid_{q_code}")
+    return results
+
+
+def grid_rows(results):
+    """A row a f0 code: f0 at Q code 16, worst Q error and worst f0 shift over Q codes 16 to 63."""
+    rows = []
+    for f_code in range(bench.CODES):
+        centre = results[(f_code, bench.Q_NOMINAL)][0]
+        if centre is None:
+            raise RecordError(f"f0 code {f_code} has no f0 at Q code {bench.Q_NOMINAL}")
+        q_values = [results[(f_code, q_code)][1] for q_code in range(bench.CODES)]
+        q_error = bench.q_error_pct(q_values, first=bench.Q_NOMINAL)
+        shifts = [abs(100 * (results[(f_code, q_code)][0] / centre - 1))
+                  for q_code in range(bench.Q_NOMINAL, bench.CODES) if results[(f_code, q_code)][0] is not None]
+        without = sum(q is None for q in q_values)
+        rows.append([str(f_code), number(centre / 1e3), number(q_error, 4), number(max(shifts), 4), str(without)])
+    return rows
+
+
+# ---------------------------------------------------------------- distortion
+def thd_sweep(run, name, amplitudes_mv, frequency, periods, output, step):
+    """THD of one output against the peak input amplitude at one frequency."""
+    control = []
+    for amplitude in amplitudes_mv:
+        control += [f"alter @vsig[sin] = [ 0 {amplitude}m {frequency:.6g} ]",
+                    f"tran {step} {(periods + 2) / frequency:.6g} 0 {step}",
+                    f"wrdata {name}_{amplitude}.txt v({output}) v(vcm)", "destroy all"]
+    work = run.simulate(name, control)
+    thd = []
+    for amplitude in amplitudes_mv:
+        table = measure.read_table(work / f"{name}_{amplitude}.txt")
+        signal = measure.column(table, f"v({output})") - measure.column(table, "v(vcm)")
+        thd.append(measure.spectrum_figures(measure.column(table, "time"), signal, frequency, periods)["thd_pct"])
+    return thd
+
+
+def amplitude_at(amplitudes, thd, level):
+    """Input amplitude where THD first reaches level, interpolated in log-log."""
+    for index in range(len(thd) - 1):
+        if thd[index] < level <= thd[index + 1]:
+            share = (math.log(level) - math.log(thd[index])) / (math.log(thd[index + 1]) - math.log(thd[index]))
+            return math.exp(math.log(amplitudes[index])
+                            + share * (math.log(amplitudes[index + 1]) - math.log(amplitudes[index])))
+    return None
+
+
+def dynamic_range_db(amplitude_peak, noise_rms):
+    if amplitude_peak is None or noise_rms <= 0:
+        raise RecordError("no amplitude for the THD level, or a noise figure that is not positive")
+    return 20 * math.log10(amplitude_peak / math.sqrt(2) / noise_rms)
+
+
+# ---------------------------------------------------------------- main
+def main(arguments):
+    if len(arguments) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder, run_name = Path(arguments[0]), arguments[1]
+    source = f"generated by model/records.py from {run_name}"
+    try:
+        corners = {run.folder.name: run for run in model_runs(folder / "corners")}
+        if sorted(corners) != sorted(CORNERS):
+            raise RecordError(f"corner runs {sorted(corners)}, expected {list(CORNERS)}")
+
+        # codes and grid of each corner
+        for corner in CORNERS:
+            run = corners[corner]
+            codes = run.codes()
+            rows = [[sweep, str(code), number(codes[(sweep, code)][0]), number(codes[(sweep, code)][1])]
+                    for sweep in ("f", "q") for code in range(bench.CODES)]
+            write_record(f"codes_{corner}.csv", "sweep,code,f0_khz,q", rows,
+                         f"{source}; model at {corner}, f0 codes at Q code 16, Q codes at f0 code 19")
+            write_record(f"grid_{corner}.csv", "f,f0_khz,q_err_max_pct,f0_shift_max_pct,q_codes_without_q",
+                         grid_rows(grid(run)),
+                         f"{source}; model at {corner}, every f0 code over every Q code; errors over Q codes 16 to 63")
+
+        # distortion at typical
+        typical = corners["typical"]
+        lp_thd = thd_sweep(typical, "thd_lp", LP_AMPLITUDES_MV, 1e3, 4, "lp", "2u")
+        write_record("thd_lp.csv", "amplitude_mv,thd_pct",
+                     [[str(a), number(t, 4)] for a, t in zip(LP_AMPLITUDES_MV, lp_thd)],
+                     f"{source}; model at typical, LP at 1 kHz, f0 code 19, Q code 16, peak input")
+        codes = typical.codes()
+        bp_rows = []
+        for q_code in BP_Q_CODES:
+            f0 = codes[("q", q_code)][0]
+            if f0 is None:
+                raise RecordError(f"no f0 at Q code {q_code}")
+            thd = thd_sweep(typical, f"thd_bp_q{q_code}", BP_AMPLITUDES_MV, 1e3 * f0, 8, "bp", "0.2u")
+            bp_rows += [[str(q_code), str(a), number(t, 4)] for a, t in zip(BP_AMPLITUDES_MV, thd)]
+        write_record("thd_bp.csv", "qcode,amplitude_mv,thd_pct", bp_rows,
+                     f"{source}; model at typical, BP at the model's f0 of each Q code, f0 code 19, peak input")
+
+        # temperature
+        rows = []
+        for run in sorted(model_runs(folder / "temperature"), key=lambda run: run.temperature):
+            f0, q = run.codes()[("f", bench.F_NOMINAL)]
+            rows.append([f"{run.temperature:g}", number(f0), number(q)])
+        write_record("temperature.csv", "temp_c,f0_khz,q", rows,
+                     f"{source}; model at the typical process and 1.8 V, 100 nA iref, f0 code 19, Q code 16")
+
+        # dynamic range
+        noise = measure.bench_noise(folder / "noise" / "spec" / "noise" / "typical")["vn_uvrms"]
+        amplitude = amplitude_at(LP_AMPLITUDES_MV, lp_thd, THD_LIMIT_PCT)
+        write_record("dynamic_range.csv", "amplitude_1pct_mv,noise_uvrms,dr_db",
+                     [[number(amplitude, 4), number(noise, 4), number(dynamic_range_db(1e-3 * amplitude,
+                                                                                       1e-6 * noise), 4)]],
+                     f"{source}; LP input for 1 % THD at 1 kHz from the model, LP noise from the noise bench "
+                     "on transistors at typical")
+    except (RecordError, bench.BenchError, measure.MeasureError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
