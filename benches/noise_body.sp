@@ -59,5 +59,9 @@ option sparse
 noise v(lp, vcm) vsig dec 20 10 20k
 let vn_circuit = onoise_total
 wrdata noise_total.txt vn_circuit
+
+* spectrum for the datasheet's plot, from the analysis's first plot
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end
