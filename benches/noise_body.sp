@@ -60,8 +60,9 @@ noise v(lp, vcm) vsig dec 20 10 20k
 let vn_circuit = onoise_total
 wrdata noise_total.txt vn_circuit
 
-* spectrum for the datasheet's plot, from the analysis's first plot
-setplot noise1
+* spectrum for the datasheet's plot, from the analysis's first plot; the
+* plots are numbered on from earlier analyses, so it is named by place
+setplot previous
 wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end
