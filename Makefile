@@ -14,7 +14,7 @@ CONFIGS := signoff/biquad.toml signoff/ddccta.toml
 BENCHES := resp tune qstep thd noise power well loop
 CORNER  ?= typical
 
-.PHONY: all deps layout test check typical crossings crossings-op settle-mismatch noise-cases pending clean
+.PHONY: all deps layout test check typical crossings crossings-op settle-mismatch noise-cases model-records pending clean
 
 all: typical
 
@@ -72,6 +72,26 @@ noise-cases: deps
 		rm -rf $(NOISE_CASES)/$$netlist; mkdir -p $(NOISE_CASES)/$$netlist; \
 		cp build/noise-$$netlist/spec/noise/fast_hot/{noise_*.txt,run.log} $(NOISE_CASES)/$$netlist/; \
 	done
+
+# ------------------------------------------------------------ model records
+# The model bench at the three corners and over temperature, and the noise
+# bench at typical, then the long records through each run's fitted model:
+# the f0 by Q grid, THD against amplitude, f0 against temperature and the
+# dynamic range, written to doc/records with their plots, naming the run as
+# RECORDS_RUN.
+RECORDS_OUT  := build/records
+RECORDS_RUN  ?= make model-records at commit $(shell git rev-parse --short HEAD)
+RECORDS_TEMP := -40,-10,27,55,85
+
+model-records: deps layout
+	signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot --out $(RECORDS_OUT)/corners -j 3
+	signoff sim $(CONFIG) model --corner typical --at temp=$(RECORDS_TEMP) --out $(RECORDS_OUT)/temperature -j 3
+	signoff sim $(CONFIG) noise --corner typical --out $(RECORDS_OUT)/noise -j 1
+	$(PYTHON) model/records.py $(RECORDS_OUT) "$(RECORDS_RUN)"
+	$(PYTHON) doc/plots.py codes doc/records "$(RECORDS_RUN)"
+	$(PYTHON) doc/plots.py thd doc/records "$(RECORDS_RUN)"
+	$(PYTHON) doc/plots.py temperature doc/records "$(RECORDS_RUN)"
+	$(PYTHON) doc/plots.py noise $(RECORDS_OUT)/noise/spec/noise/typical "$(RECORDS_RUN)"
 
 # ------------------------------------------------------------ sign-off
 test: deps
