@@ -9,22 +9,42 @@ plume-biquad: tunable 10 kHz biquad, SKY130
 1. Description
 ==============
 
-plume-biquad is a voltage-mode second-order filter for a machine-vibration
-sensor readout. One input gives low-pass, band-pass, high-pass and notch
-outputs. f0 and Q are set by two 6-bit static codes that switch mirror legs of
-a bank fed by a 100 nA reference. Three DDCCTAs and two grounded 10 pF MIM
-capacitors form a gm-C two-integrator loop.
+plume-biquad is a voltage-mode second-order filter for the front end of a
+machine-vibration sensor readout. One input gives low-pass (lp), band-pass
+(bp), high-pass (hp) and notch outputs. The centre is 10 kHz at the nominal
+code and is tuned from about 0.5 kHz to 30 kHz by two 6-bit static codes, one
+for f0 and one for Q, which switch mirror legs of a bank fed by a 100 nA
+reference. The filter runs from 1.6 V to 1.95 V and from -40 C to 85 C on
+well under 100 uW at 1.8 V.
 
-Each DDCCTA is a DDCC followed by a transconductor (TA). The DDCC sums
-voltages on a multiple-input bulk-driven PMOS pair inside a flipped voltage
-follower with a class-AB output stage. Each y input reaches the n-well of its
-input device through a 1.0 pF MIM capacitor shunted by two antiparallel
-cut-off PMOS devices, and each input device has its own n-well. A static
-settle pin closes a low-Vt PMOS switch across every cut-off device, which
-sets the wells at power-up. The pull-up gate of the class-AB stage is held at
-its bias through a weak-inversion PMOS of about 100 MOhm to 270 MOhm. The TA
-is a weak-inversion low-Vt PMOS pair linearised by triode degeneration, with
-an op output and an on output of -4 times op.
+Three DDCCTAs and two grounded 10 pF MIM capacitors form a gm-C
+two-integrator loop, as figure 1 shows. Each DDCCTA is a DDCC followed by a
+transconductor (TA). The DDCC sums voltages on a multiple-input bulk-driven
+PMOS pair inside a flipped voltage follower with a class-AB output stage. Each
+y input reaches the n-well of its input device through a 1.0 pF MIM capacitor
+shunted by two antiparallel cut-off PMOS devices, and each input device has
+its own n-well. A static settle pin closes a low-Vt PMOS switch across every
+cut-off device, which sets the wells at power-up. The pull-up gate of the
+class-AB stage is held at its bias through a weak-inversion PMOS of about
+100 MOhm to 270 MOhm. The TA is a weak-inversion low-Vt PMOS pair linearised
+by triode degeneration, with an op output and an on output of -4 times op.
+
+.. code-block:: text
+
+    vin ──┬─────────────────────────────────┐
+          ▼                                 ▼
+      U1 summer: hp = vin + r - lp      U2 summer: notch = vin + r
+          │ TA1 (g_f) reads hp, op → a
+          ▼
+      node a (C1) = bp ──► U3 buffer: bp
+          │ TA2 (g_f) reads a
+          ├─ op → node b (C2) = lp
+          └─ on (x4) → r = -(g_f / g_q) bp,   TA3 (g_q) reads r, on (x4) → r
+
+      w0 = g_f / C,   Q = g_q / g_f = (q + 1) / 24,   g_f = (f + 1) I_LSB * 6.65 V^-1
+
+Figure 1. Block diagram. U1, U2 and U3 are the DDCCs, TA1 to TA3 their
+transconductors.
 
 2. Pins
 =======
@@ -33,45 +53,108 @@ Table 1 lists the pins of the biquad cell.
 
 .. list-table:: Table 1. Pins
    :header-rows: 1
+   :widths: 18 12 30 40
 
    * - Pin
      - Direction
+     - Range and bias
      - Function
    * - vin
      - input
-     - signal input, DC level near vdd / 2
+     - DC level near vdd / 2
+     - signal input
    * - lp, bp, hp, notch
      - output
-     - filter outputs around vcm; lp is the C2 node (load 0.5 pF at most),
-       the others are DDCC x terminals (0.5 pF)
+     - around vcm, 0.5 pF load at most
+     - filter outputs; lp is the C2 node, the others are DDCC x terminals
    * - vcm
      - output
+     - vdd / 2
      - buffered half supply, the reference of every output
    * - iref
      - input
-     - 100 nA drawn from vdd into the pin
+     - 100 nA, sunk by the pin from a source tied to vdd
+     - reference current of the tune bank
    * - f0 ... f5
      - input
-     - f0 code f, static CMOS levels, f0 is the LSB
+     - static CMOS levels
+     - f0 code f, f0 is the LSB
    * - q0 ... q5
      - input
-     - Q code q, static CMOS levels, q0 is the LSB
+     - static CMOS levels
+     - Q code q, q0 is the LSB
    * - settle
      - input
-     - static CMOS level; high ties every pair well to its inputs, low is
-       normal operation
+     - static CMOS level
+     - high ties every pair well to its inputs, low is normal operation
    * - vdd, vss
      - supply
      - 1.6 V to 1.95 V
+     - supply and ground
 
-3. Operation
+3. Operating conditions
+=======================
+
+Every figure of this datasheet holds under the conditions of table 2, which
+are also those of the benches.
+
+.. list-table:: Table 2. Operating conditions
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.6
+     - 1.8
+     - 1.95
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference current iref
+     -
+     - 100
+     -
+     - nA
+   * - Load on each output
+     -
+     -
+     - 0.5
+     - pF
+   * - Sensor source resistance, in series with vin
+     -
+     - 10
+     -
+     - kOhm
+   * - Sensor capacitance to ground
+     -
+     - 20
+     -
+     - pF
+   * - settle held high after vdd is within range
+     - 1
+     -
+     -
+     - ms
+
+The benches feed the supply through 1 Ohm and drive the code pins through
+1 kOhm.
+
+4. Operation
 ============
 
 The f0 code sets the two integrator transconductors to g_f = (f + 1) I_LSB
-times 6.65 per volt at typical (ta_block bench, Iset 100 nA), with I_LSB = iref / 19 = 5.26 nA, so f = 19
-gives 10 kHz. The Q code sets the damping transconductor to g_q = g_f (q + 1) /
-24, so Q = (q + 1) / 24: q = 16 gives 0.708 and q = 47 gives 2.00. Each bank
-keeps one unit leg on, so no code turns a transconductor off.
+times 6.65 per volt at typical (ta_block bench, Iset 100 nA), with I_LSB =
+iref / 19 = 5.26 nA, so f = 19 gives 10 kHz. The Q code sets the damping
+transconductor to g_q = g_f (q + 1) / 24, so Q = (q + 1) / 24: q = 16 gives
+0.708 and q = 47 gives 2.00. Each bank keeps one unit leg on, so no code
+turns a transconductor off.
 
 .. code-block:: text
 
@@ -86,11 +169,7 @@ take over as the wells warm. While settle is high the DDCCs sum through the
 switches, so vcm and the outputs are not valid. Settle may be raised again
 at any time, for example after a supply dip.
 
-Every figure of the biquad is taken with the sensor model of the benches: a
-source at vdd / 2 with 10 kOhm in series and 20 pF to ground, a supply through
-1 Ohm, 0.5 pF on each output and the code pins driven through 1 kOhm.
-
-4. Performance
+5. Performance
 ==============
 
 Table 3 gives every row of the specification and the project's own rows on
@@ -363,64 +442,94 @@ and the bias are simulated from their netlists.
 .. results: end
 
 The LP noise at fast_hot holds the estimated shot noise of the six pair
-wells, added in quadrature to the .noise result (section 6). Figure 1
-(response.png) shows the four responses at typical from the same run. Above
-100 kHz hp and notch rise about 3.6 dB near 270 kHz, from a resonance of
-node r, which TA3 alone holds, and lp comes back to about -30 dB there, fed
-by U1's well B through its 1.0 pF input capacitor; the rows hp_notch_peak
-and lp_stopband hold them and are pending. The band of the sensor ends at
-20 kHz.
+wells, added in quadrature to the .noise result (section 7). Figure 2 shows
+the four responses at typical. Above 100 kHz hp and notch rise about 3.6 dB
+near 270 kHz, from a resonance of node r, which TA3 alone holds, and lp comes
+back to about -30 dB there, fed by U1's well B through its 1.0 pF input
+capacitor. The rows hp_notch_peak and lp_stopband hold them and are pending.
+The band of the sensor ends at 20 kHz.
 
+6. Curves
+=========
 
-5. Changes from the 1 V original
-================================
+Figures 2 to 7 are drawn by the project's plot scripts. The sentence under
+each names the record or the run that the curve comes from.
 
-The DDCCTA and its multiple-input bulk-driven pair follow Kumngern, Khateb
-and Kulej, "1-V Mixed-Mode Universal Filter Using Differential Difference
-Current Conveyor Transconductance Amplifiers" (sections 2.1 and 3), which was
-designed for a 0.18 um process at 1 V. Four things were changed for this
-readout in SKY130.
+.. figure:: response.png
 
-Supply
-   The filter runs from 1.6 V to 1.95 V, the readout's supply, instead of
-   +-0.5 V. The extra headroom is spent on self-cascode mirrors and on a
-   low-Vt input pair whose source sits near vcm. A standard-Vt pair device
-   would need its gate bias below vss at every corner.
+   Figure 2. Gain of the four outputs at typical, f0 code 19 and Q code 16.
 
-Capacitor size
-   C1 and C2 are 10 pF MIM capacitors instead of 0.26 nF, so the transconductors
-   run at 100 nA instead of 5 uA for the same 10 kHz. That brings the filter
-   from 374 uW to about 52 uW, and it puts the TAs in weak inversion, where g
-   follows Iset to within 5 % from 5 nA to 340 nA (ta_block bench at
-   typical, swept over Iset).
+.. plot response: begin
 
-Well isolation
-   Each input device sits in its own n-well with its three input capacitors,
-   so the wells of a pair can differ. The n-well diode to the substrate is
-   modelled for each well with its drawn area and perimeter.
+Drawn by doc/plots.py from the four responses of the resp bench, clean-clone
+.ci/run of commit bb3244a, typical.
 
-Junction bias when hot
-   At 85 C the junctions of the wells leak pA, which outweighs cut-off
-   resistors of 100 GOhm, so each well is held by the source junction of its
-   pair device and by the input-side junctions of its cut-off resistors. The
-   pair bias keeps that forward bias near 35 mV, below the 0.3 V of the
-   specification. The shot noise of those junctions is counted in the noise
-   figure (section 6), and the input capacitors are 1.0 pF, not 0.5 pF, to
-   keep it inside the noise limit.
+.. plot response: end
 
-Current-mode outputs of the original are not provided.
+.. figure:: f0_q_codes.png
 
-6. Simulation conditions
+   Figure 3. f0 against the f0 code at Q code 16, and Q against the Q code at
+   f0 code 19, at the three corners, with the ideal (q + 1) / 24 dashed.
+
+.. plot codes: begin
+
+Not drawn yet. It comes from the code sweeps of the model at the three
+corners.
+
+.. plot codes: end
+
+.. figure:: thd.png
+
+   Figure 4. LP THD at 1 kHz (f0 code 19, Q code 16) and BP THD at f0 (Q codes
+   16 and 47) against the peak input amplitude, with the 1 % line.
+
+.. plot thd: begin
+
+Not drawn yet. It comes from the THD sweeps of the model.
+
+.. plot thd: end
+
+.. figure:: f0_temperature.png
+
+   Figure 5. f0 and Q against temperature.
+
+.. plot temperature: begin
+
+Not drawn yet. It comes from the temperature sweep of the model.
+
+.. plot temperature: end
+
+.. figure:: noise.png
+
+   Figure 6. LP output noise density from .noise, f0 code 19 and Q code 16.
+   The shot noise of the well junctions, which the noise_lp figure adds, is
+   not in this curve.
+
+.. plot noise: begin
+
+Not drawn yet. It comes from the LP noise spectrum of the noise bench.
+
+.. plot noise: end
+
+.. figure:: ddccta_layout.png
+   :width: 80%
+
+   Figure 7. The drawn DDCC (left) and TA (right), with the front-end layers
+   and the first two metals.
+
+Drawn by layout/plot.py from the cells of the layout script (`make layout`).
+
+7. Simulation conditions
 ========================
 
 Every figure is from ngspice 45 with the kit's continuous models at the
-corners of table 2. The DDCC and the TA are drawn by the layout script and
+corners of table 4. The DDCC and the TA are drawn by the layout script and
 simulated as Magic's capacitance extraction in all three places, with the
 n-well diodes of their wells added one level up from the drawn figures. The
 tune bank and the bulk bias are simulated on the schematic, with junction
 areas on every MOS and estimated wire capacitance.
 
-.. list-table:: Table 2. Corners
+.. list-table:: Table 4. Corners
    :header-rows: 1
 
    * - Corner
@@ -444,31 +553,29 @@ areas on every MOS and estimated wire capacitance.
      - 85 C
      - low
 
-The decks solve with the KLU solver; the noise analysis, which this
+The decks solve with the KLU solver, and the noise analysis, which this
 ngspice has only with the Sparse solver, goes back to Sparse. gmin is
 1e-15 S across every junction, and no bench adds any other conductance. At
-27 C and below gmin outweighs the cut-off resistors, so the
-well DC printed at typical and slow_cold is an artefact of the simulator (at
-slow_cold the wells sit about 90 mV below the mean of their inputs). At 85 C
-the pA leakage of the junctions sets the wells and the artefact is small.
-Below 0 C the ddcc_gain bench therefore starts each run with settle held and
-every input at vcm, releases it, moves the inputs to their DC levels and
-measures the tracking error from a 1 kHz tone, as the wells behave in
-silicon after a power-up. The recovery bench runs the whole biquad from
-discharged capacitors through a 100 us supply ramp with settle held for
-1 ms.
+27 C and below gmin outweighs the cut-off resistors, so the well DC printed
+at typical and slow_cold is an artefact of the simulator (at slow_cold the
+wells sit about 90 mV below the mean of their inputs). At 85 C the pA leakage
+of the junctions sets the wells and the artefact is small. Below 0 C the
+ddcc_gain bench therefore starts each run with settle held and every input at
+vcm, releases it, moves the inputs to their DC levels and measures the
+tracking error from a 1 kHz tone, as the wells behave in silicon after a
+power-up. The recovery bench runs the whole biquad from discharged capacitors
+through a 100 us supply ramp with settle held for 1 ms.
 
 Each feedback loop is opened for the loop bench at a tie that the level above
-its leaf cell makes, as table 4 lists. The bench defines those two wrappers
+its leaf cell makes, as table 5 lists. The bench defines those two wrappers
 again with a Tian probe in each tie, so every return ratio is taken in place
 with its real loads. For the DDCC loops node a is held to vss by 1 F, which
 keeps the filter's own loop out, and lp by 1 F too, since with only a held,
-lp would float on C2. For the vcm and vbg loops those holds are
-lowered to 1 fF, because with a held, lp integrates every move of vcm and the
-supply current it draws comes back to the buffer through the half-supply
-divider.
+lp would float on C2. For the vcm and vbg loops those holds are lowered to
+1 fF, because with a held, lp integrates every move of vcm and the supply
+current it draws comes back to the buffer through the half-supply divider.
 
-.. list-table:: Table 4. Loop break points
+.. list-table:: Table 5. Loop break points
    :header-rows: 1
 
    * - Loop
@@ -494,20 +601,119 @@ operating point, takes the transimpedance from each well to lp, and adds
 2 q I coth(V / 2 n U_T) to the .noise result in quadrature. The diodes sit
 in the DDCCTA wrapper, so the same reading serves an extracted cell.
 
-7. Planted faults
-=================
+8. Changes from the 1 V original
+================================
+
+The DDCCTA and its multiple-input bulk-driven pair follow Kumngern, Khateb
+and Kulej, "1-V Mixed-Mode Universal Filter Using Differential Difference
+Current Conveyor Transconductance Amplifiers" (sections 2.1 and 3), which was
+designed for a 0.18 um process at 1 V. Four things were changed for this
+readout in SKY130.
+
+Supply
+   The filter runs from 1.6 V to 1.95 V, the readout's supply, instead of
+   +-0.5 V. The extra headroom is spent on self-cascode mirrors and on a
+   low-Vt input pair whose source sits near vcm. A standard-Vt pair device
+   would need its gate bias below vss at every corner.
+
+Capacitor size
+   C1 and C2 are 10 pF MIM capacitors instead of 0.26 nF, so the
+   transconductors run at 100 nA instead of 5 uA for the same 10 kHz. That
+   brings the filter from 374 uW to about 52 uW, and it puts the TAs in weak
+   inversion, where g follows Iset to within 5 % from 5 nA to 340 nA
+   (ta_block bench at typical, swept over Iset).
+
+Well isolation
+   Each input device sits in its own n-well with its three input capacitors,
+   so the wells of a pair can differ. The n-well diode to the substrate is
+   modelled for each well with its drawn area and perimeter.
+
+Junction bias when hot
+   At 85 C the junctions of the wells leak pA, which outweighs cut-off
+   resistors of 100 GOhm, so each well is held by the source junction of its
+   pair device and by the input-side junctions of its cut-off resistors. The
+   pair bias keeps that forward bias near 35 mV, below the 0.3 V of the
+   specification. The shot noise of those junctions is counted in the noise
+   figure (section 7), and the input capacitors are 1.0 pF, not 0.5 pF, to
+   keep it inside the noise limit.
+
+9. Comparison with the original
+===============================
+
+Table 6 sets this IP beside the original. The original's figures are from
+Kumngern, Khateb and Kulej, "1-V Mixed-Mode Universal Filter Using
+Differential Difference Current Conveyor Transconductance Amplifiers"
+(section 3 and Table 4). The figure of merit is the power over twice f0 times
+the dynamic range.
+
+.. comparison: begin
+
+.. list-table:: Table 6. Comparison with the 1 V original
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - 1 V original
+     - This IP, typical
+   * - Process
+     - 0.18 um CMOS
+     - SKY130, 130 nm
+   * - Supply
+     - +-0.5 V
+     - 1.8 V (1.6 V to 1.95 V)
+   * - C1, C2
+     - 0.26 nF
+     - 10 pF
+   * - f0 tuning
+     - 4.36 kHz to 15 kHz (Iset 1.5 uA to 10 uA)
+     - 0.534 kHz to 29.7 kHz (f0 code 0 to 63)
+   * - Power at f0 of 10 kHz
+     - 374 uW
+     - 52.5 uW
+   * - LP output noise
+     - 156.5 uVrms (to 10 kHz)
+     - no figure
+   * - LP THD
+     - 0.983 % at 170 mV input
+     - no figure
+   * - Dynamic range (voltage mode)
+     - 57.7 dB
+     - no record
+   * - FOM = P / (2 f0 DR)
+     - 24.4 pJ
+     - no record
+
+Generated by doc/results.py from the signoff sim of resp, power and tune at
+the three corners, commit ac2db95. The figures of this IP are at the typical
+corner, and its f0 in the FOM is the centre_typical figure. DR enters the FOM
+as a ratio of voltages. The dynamic-range record of the model is not written
+yet, so DR and FOM say no record.
+
+.. comparison: end
+
+10. Not provided
+================
+
+The current-mode outputs of the original are not provided, and are left for
+later work. The IP has no logic. The f0 and Q pins are static levels that
+switch mirror legs of the tune bank directly, and settle drives the well
+switches, so there is no logic bench and no OpenROAD flow.
+
+11. Planted faults
+==================
 
 The sign-off plants two faults, each in a copy of the project. In the
 circuit, the iset pins of U2 and U3 are swapped in the biquad, so TA2 runs on
-the Q current; f0 falls to about 8.25 kHz, and the centre_typical row must
+the Q current. f0 falls to about 8.25 kHz, and the centre_typical row must
 fail. A swapped y input of the hp summer was tried first, but it turns the
 loop to positive feedback, and the response then has no LP phase crossing to
 measure. In the layout, the two upper islands of the input pair take each
 other's drain, so two fingers of M1 sit in the well of M2 and the other way
-round; DRC still passes, and LVS of the ddcc must fail.
+round. DRC still passes, and LVS of the ddcc must fail. A second circuit
+fault, caught through the f0 sweep of the model, is planned.
 
-8. Open items
-=============
+12. Open items
+==============
 
 signoff/pending lists every row that is not met and every part that is not
 built, with its reason.

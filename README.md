@@ -22,6 +22,8 @@ The filter is a gm-C two-integrator loop of three DDCCTAs (a DDCC followed by a 
 
 The table gives every row of the specification and the project's own rows on transistors: the DDCC and the TA extracted from their drawn layout in all three places, the tune bank and the bias on their schematics. The figures come from one `signoff run signoff/biquad.toml`, named under the table, with the rows of the specification as limits; the datasheet (doc/datasheet.rst) carries the same table. doc/response.png shows the four responses at typical.
 
+`python3 doc/results.py build/signoff/biquad "RUN NAME"` rewrites this table and the datasheet's results and comparison tables from the run folder, and `python3 doc/plots.py PLOT FOLDER LABEL` draws one curve of the datasheet from a run or a record of doc/records/.
+
 <!-- results: begin -->
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
