@@ -74,19 +74,23 @@ noise-cases: deps
 	done
 
 # ------------------------------------------------------------ model records
-# The model bench at the three corners and over temperature, and the noise
-# bench at typical, then the long records through each run's fitted model:
-# the f0 by Q grid, THD against amplitude, f0 against temperature and the
-# dynamic range, written to doc/records with their plots, naming the run as
-# RECORDS_RUN.
+# The model bench at the three corners and over temperature, the noise bench
+# and the thd bench over its amplitude at typical, then the long records
+# through each run's fitted model: the f0 by Q grid, THD against amplitude,
+# f0 against temperature and the dynamic range, written to doc/records with
+# their plots, naming the run as RECORDS_RUN. signoff sim exits non-zero
+# when a row misses, as thd_lp does at the largest inputs, so its status is
+# not taken; records.py refuses any run whose tables are missing.
 RECORDS_OUT  := build/records
 RECORDS_RUN  ?= make model-records at commit $(shell git rev-parse --short HEAD)
 RECORDS_TEMP := -40,-10,27,55,85
+RECORDS_VAMP := 0.2,0.4,0.6,0.7,0.8,0.9
 
 model-records: deps layout
-	signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot --out $(RECORDS_OUT)/corners -j 3
-	signoff sim $(CONFIG) model --corner typical --at temp=$(RECORDS_TEMP) --out $(RECORDS_OUT)/temperature -j 3
-	signoff sim $(CONFIG) noise --corner typical --out $(RECORDS_OUT)/noise -j 1
+	-signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot --out $(RECORDS_OUT)/corners -j 3
+	-signoff sim $(CONFIG) model --corner typical --at temp=$(RECORDS_TEMP) --out $(RECORDS_OUT)/temperature -j 3
+	-signoff sim $(CONFIG) noise --corner typical --out $(RECORDS_OUT)/noise -j 1
+	-signoff sim $(CONFIG) thd --corner typical --at vamp=$(RECORDS_VAMP) --out $(RECORDS_OUT)/thd -j 3
 	$(PYTHON) model/records.py $(RECORDS_OUT) "$(RECORDS_RUN)"
 	$(PYTHON) doc/plots.py codes doc/records "$(RECORDS_RUN)"
 	$(PYTHON) doc/plots.py thd doc/records "$(RECORDS_RUN)"

@@ -4,7 +4,8 @@ thd: LP distortion and passband gain
 * ----------------------------------------------------------------------------
 .param fcode = 19
 .param qcode = 16
-vsig vsig vsrc_dc dc 0 sin(0 75m 1k)
+.param vamp  = 75m
+vsig vsig vsrc_dc dc 0 sin(0 {vamp} 1k)
 .include fixture.sp
 .include ../cells/ddccta.spice
 .include ../cells/ddcc_wells.spice

@@ -34,8 +34,11 @@ class Record:
         return len(next(iter(self.columns.values())))
 
 
-def read_record(path, numbers, words=()):
-    """Columns numbers (as floats) and words (as text) of the record at path."""
+def read_record(path, numbers, words=(), blanks=()):
+    """Columns numbers (as floats) and words (as text) of the record at path.
+
+    A numeric column named in blanks may hold an empty cell, read as nan: the
+    code records leave a code empty where its response has no such figure."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such record")
@@ -67,6 +70,9 @@ def read_record(path, numbers, words=()):
                 raise RecordError(f"{path}: line {number} has no {name}")
             columns[name].append(row[name])
         for name in numbers:
+            if name in blanks and row[name] == "":
+                columns[name].append(math.nan)
+                continue
             try:
                 value = float(row[name])
             except ValueError:

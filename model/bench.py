@@ -83,6 +83,8 @@ def check_log(name, returncode, log):
         raise BenchError(f"{name}: ngspice exited with {returncode}")
     if "Transient op started" in log:
         raise BenchError(f"{name}: an operating point failed and ngspice fell back to a transient one")
+    if "simulation(s) aborted" in log:
+        raise BenchError(f"{name}: an analysis was aborted ({log.split('simulation(s) aborted')[0].splitlines()[-1]})")
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
     if errors:
         raise BenchError(f"{name}: {errors[0].strip()}")
@@ -102,7 +104,7 @@ def compile_model(folder, source):
 
 
 # ---------------------------------------------------------------- characterisation
-def characterise(header, netlist, folder):
+def characterise(header, netlist, folder, vdd):
     ddcc_log = run(folder, "ddcc_char", cell_deck("ddcc characterisation", header, netlist, "ddcc_char.sp"))
     ta_log = run(folder, "ta_char", cell_deck("ta characterisation", header, netlist, "ta_char.sp"))
     bank_log = run(folder, "bank_char", cell_deck("tune bank characterisation", header, netlist, "bank_char.sp"))
@@ -110,7 +112,9 @@ def characterise(header, netlist, folder):
     ddcc = fit.ddcc_parameters(fit.ddcc_figures(ddcc_log))
     curve = measure.read_table(folder / "ta_curve.txt")
     voltage = measure.column(curve, "v-sweep")
-    ta, quality = fit.ta_parameters(fit.ta_figures(ta_log), voltage, measure.column(curve, "i(vop)"))
+    window = measure.read_table(folder / "ta_window.txt")
+    ta, quality = fit.ta_parameters(fit.ta_figures(ta_log), voltage, measure.column(curve, "i(vop)"),
+                                    measure.column(window, "v-sweep"), measure.column(window, "i(vop)"), vdd)
     bank = fit.bank_parameters(fit.bank_figures(bank_log))
     return ddcc, ta, bank, quality
 
@@ -157,20 +161,23 @@ def response(folder, name):
     """f0 from the LP phase and Q from the BP width of one wrdata table.
 
     Either is None where the response has no such figure: at the lowest Q
-    codes node r, held by TA3 alone, has its pole near f0, and the response
-    is no longer second order."""
+    codes node r, held by TA3 alone, has its pole near f0, the response is no
+    longer second order, and the band-pass peak, if any, lies away from f0.
+    Q is taken only from a peak within 25 % of the LP f0."""
     table = measure.read_table(folder / f"{name}.txt")
     frequency = measure.column(table, "frequency")
     source = measure.column(table, "v(vsig)")
-    figures = []
-    for output, figure in (("lp", lambda f, h: measure.lp_f0(f, h)), ("bp", lambda f, h: measure.bp_q(f, h)[0])):
-        try:
-            figures.append(figure(frequency, measure.column(table, f"v({output})") / source))
-        except measure.MeasureError as error:
-            if "no vector" in str(error):
-                raise
-            figures.append(None)
-    return tuple(figures)
+    lowpass = measure.column(table, "v(lp)") / source
+    bandpass = measure.column(table, "v(bp)") / source
+    try:
+        f0 = measure.lp_f0(frequency, lowpass)
+    except measure.MeasureError:
+        return None, None
+    try:
+        q, centre = measure.bp_q(frequency, bandpass)
+    except measure.MeasureError:
+        return f0, None
+    return f0, (q if abs(centre / f0 - 1) <= 0.25 else None)
 
 
 def csv_number(value):
@@ -217,7 +224,7 @@ def q_error_pct(q_by_code, first=0):
 def main():
     try:
         header, netlist, folder, vdd = environment()
-        ddcc, ta, bank, quality = characterise(header, netlist, folder)
+        ddcc, ta, bank, quality = characterise(header, netlist, folder, vdd)
         (folder / "model_params.spice").write_text("\n".join(fit.model_lines(ddcc, ta, bank, BIAS)) + "\n")
         (folder / "model_parameters.json").write_text(json.dumps({"ddcc": ddcc, "ta": ta, "bank": bank,
                                                                   "bias": BIAS}, indent=1) + "\n")

@@ -7,7 +7,7 @@
 module ddccta_va(yp1, yp2, yn1, yn2, x, tp, tn, op, on, ib, iset, vcm, vdd, vss);
     inout yp1, yp2, yn1, yn2, x, tp, tn, op, on, ib, iset, vcm, vdd, vss;
     electrical yp1, yp2, yn1, yn2, x, tp, tn, op, on, ib, iset, vcm, vdd, vss;
-    electrical xi, gi, oi;
+    electrical xi, gi, oi, well;
 
     // ------------------------------------------------------------ DDCC
     parameter real gain_yp1 = 1.0;
@@ -51,8 +51,13 @@ module ddccta_va(yp1, yp2, yn1, yn2, x, tp, tn, op, on, ib, iset, vcm, vdd, vss)
     parameter real c_op      = 0.1e-12 from [0:inf);
     parameter real c_on      = 0.1e-12 from [0:inf);
     parameter real r_ib      = 1e6    from (0:inf);
+    // op compliance: current at the rail at i_nominal and its decay length
+    parameter real edge_low    = 0.0;
+    parameter real v_edge_low  = 0.03  from (0:inf);
+    parameter real edge_high   = 0.0;
+    parameter real v_edge_high = 0.03  from (0:inf);
 
-    real v_well_a, v_well_b, v_target, v_swing, v_ratio;
+    real v_target, v_swing, v_ratio;
     real i_set, lg, g, k_on, r_op, r_on, f_g, f_o, v_diff, i_ta;
 
     analog begin
@@ -60,14 +65,15 @@ module ddccta_va(yp1, yp2, yn1, yn2, x, tp, tn, op, on, ib, iset, vcm, vdd, vss)
         // A well follows the mean of its three inputs through equal input
         // capacitors, scaled by its capacitive divider; the x loop holds
         // well B at well A.
-        v_well_a = V(vcm) + well_a * (V(yp1, vcm) + V(yp2, vcm)) / 3.0;
-        v_well_b = v_well_a;
-        I(yp1, vss) <+ c_b * ddt(V(yp1) - v_well_a);
-        I(yp2, vss) <+ c_b * ddt(V(yp2) - v_well_a);
-        I(vcm, vss) <+ c_b * ddt(V(vcm) - v_well_a);
-        I(yn1, vss) <+ c_b * ddt(V(yn1) - v_well_b);
-        I(yn2, vss) <+ c_b * ddt(V(yn2) - v_well_b);
-        I(x, vss)   <+ c_b * ddt(V(x) - v_well_b);
+        // The wells are one internal node driven to that level, so each
+        // input capacitor is a plain branch and its current returns to vss.
+        V(well, vss) <+ V(vcm, vss) + well_a * (V(yp1, vcm) + V(yp2, vcm)) / 3.0;
+        I(yp1, well) <+ c_b * ddt(V(yp1, well));
+        I(yp2, well) <+ c_b * ddt(V(yp2, well));
+        I(vcm, well) <+ c_b * ddt(V(vcm, well));
+        I(yn1, well) <+ c_b * ddt(V(yn1, well));
+        I(yn2, well) <+ c_b * ddt(V(yn2, well));
+        I(x, well)   <+ c_b * ddt(V(x, well));
 
         // ------------------------------------------------------------ follower
         v_target = gain_yp1 * V(yp1, vcm) + gain_yp2 * V(yp2, vcm)
@@ -77,7 +83,7 @@ module ddccta_va(yp1, yp2, yn1, yn2, x, tp, tn, op, on, ib, iset, vcm, vdd, vss)
         v_ratio = (v_target / v_swing) * (v_target / v_swing);
         v_ratio = v_ratio * v_ratio;
         I(xi, vss) <+ V(xi, vss) - v_target / sqrt(sqrt(sqrt(1.0 + v_ratio * v_ratio)));
-        I(xi, vss) <+ ddt(V(xi, vss)) / (`M_TWO_PI * f_x);
+        I(xi, vss) <+ ddt(V(xi, vss) / (`M_TWO_PI * f_x));
         I(x, vcm)  <+ (V(x, vcm) - V(xi, vss)) / r_x;
 
         // ------------------------------------------------------------ bias pins
@@ -97,17 +103,25 @@ module ddccta_va(yp1, yp2, yn1, yn2, x, tp, tn, op, on, ib, iset, vcm, vdd, vss)
         f_o   = exp(fo_0 + fo_1 * lg + fo_2 * lg * lg);
 
         // Currents are carried on the internal nodes in nA per volt, so that
-        // they sit well above the solver's voltage tolerance.
+        // they sit well above the solver's voltage tolerance. Each pole is a
+        // charge, time constant times voltage: a ddt scaled from outside
+        // became an implicit equation that stopped every transient at its
+        // first step.
         v_diff = V(tp, tn);
         i_ta   = g * v_linear * tanh((v_diff + even * v_diff * v_diff) / v_linear);
         I(gi, vss) <+ V(gi, vss) - 1e9 * i_ta;
-        I(gi, vss) <+ ddt(V(gi, vss)) / (`M_TWO_PI * f_g);
+        I(gi, vss) <+ ddt(V(gi, vss) / (`M_TWO_PI * f_g));
         I(oi, vss) <+ V(oi, vss) - V(gi, vss);
-        I(oi, vss) <+ ddt(V(oi, vss)) / (`M_TWO_PI * f_o);
+        I(oi, vss) <+ ddt(V(oi, vss) / (`M_TWO_PI * f_o));
 
         I(op, vcm) <+ -1e-9 * V(gi, vss);
         I(on, vcm) <+ 1e-9 * k_on * V(oi, vss);
         I(op, vcm) <+ V(op, vcm) / r_op;
+
+        // op leaves its range within about 0.15 V of a rail, where the
+        // output cascodes drop into triode and its quiescent current runs off
+        I(op, vss) <+ (i_set / i_nominal) * (edge_high * limexp(-V(vdd, op) / v_edge_high)
+                                           - edge_low * limexp(-V(op, vss) / v_edge_low));
         I(on, vcm) <+ V(on, vcm) / r_on;
         I(op, vss) <+ c_op * ddt(V(op, vss));
         I(on, vss) <+ c_on * ddt(V(on, vss));

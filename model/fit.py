@@ -164,7 +164,7 @@ def large_signal(voltage, current, g_small):
     return float(v_linear), float(even), float(np.sqrt(np.mean(residual**2)))
 
 
-def ta_parameters(table, curve_voltage, curve_current):
+def ta_parameters(table, curve_voltage, curve_current, window_voltage, window_current, vdd):
     currents = sorted(table)
     rows = [table[current] for current in currents]
     for current, row in zip(currents, rows):
@@ -190,10 +190,40 @@ def ta_parameters(table, curve_voltage, curve_current):
     v_linear, even, residual = large_signal(curve_voltage, curve_current, g_nominal)
     parameters["v_linear"] = v_linear
     parameters["even"] = even
+    r_nominal = math.exp(evaluate_quadratic([parameters[f"rop_{k}"] for k in range(3)], I_NOMINAL))
+    parameters.update(output_edges(window_voltage, window_current, r_nominal, vdd))
     fitted = [math.exp(evaluate_quadratic([parameters[f"g_{k}"] for k in range(3)], current))
               for current in currents]
     g_error = max(abs(fit / row["g"] - 1) for fit, row in zip(fitted, rows))
     return parameters, {"ta_g_fit_err_pct": 100 * g_error, "ta_curve_fit_err_pct": 100 * residual}
+
+
+def output_edges(voltage, current, r_op, vdd, near=0.25):
+    """Rail currents of op and their decay lengths from the compliance sweep.
+
+    voltage is op against vcm and current the current out of op, at the
+    input's two levels, one block after the other as ngspice writes a nested
+    sweep. Their mean, less the linear part of r_op, is taken within near of
+    each rail and fitted as A exp(-distance / length) in log form.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    half = voltage.size // 2
+    if voltage.size < 16 or voltage.size % 2 or not np.allclose(voltage[:half], voltage[half:]):
+        raise FitError("ta window: the two blocks of the sweep do not pair up")
+    level = voltage[:half] + vdd / 2
+    excess = (current[:half] + current[half:]) / 2 + voltage[:half] / r_op
+    parameters = {}
+    for side, distance, sign in (("low", level, 1.0), ("high", vdd - level, -1.0)):
+        chosen = (distance < near) & (sign * excess > 0)
+        if np.count_nonzero(chosen) < 2:
+            raise FitError(f"ta window: fewer than two points carry a {side} edge current")
+        slope, intercept = np.polyfit(distance[chosen], np.log(sign * excess[chosen]), 1)
+        if slope >= 0:
+            raise FitError(f"ta window: the {side} edge current does not fall away from the rail")
+        parameters[f"edge_{side}"] = float(math.exp(intercept))
+        parameters[f"v_edge_{side}"] = float(-1.0 / slope)
+    return parameters
 
 
 # ---------------------------------------------------------------- tune bank

@@ -6,16 +6,21 @@
 
     python3 model/records.py FOLDER RUN_NAME
 
-FOLDER holds three signoff runs that `make model-records` makes:
+FOLDER holds four signoff runs that `make model-records` makes:
 corners/ (the model bench at the three corners), temperature/ (the model
-bench at typical over the temperature range) and noise/ (the noise bench at
-typical). Each model run folder keeps its fitted model, compiled OSDI files
+bench at typical over the temperature range), noise/ (the noise bench at
+typical) and thd/ (the thd bench on transistors at typical over its input
+amplitude vamp). Each model run folder keeps its fitted model, compiled OSDI files
 and corner header, so the records here simulate the very model that the run
 fitted. RUN_NAME names the runs in every record's first line.
 
 Records: the f0 and Q codes of each corner, the f0 by Q grid of each corner,
 LP THD against amplitude at 1 kHz, BP THD against amplitude at f0 (Q codes
-16 and 47), f0 and Q against temperature, and the dynamic range.
+16 and 47), f0 and Q against temperature, and the dynamic range. The model
+holds the TA's curve, the op compliance and the clip of x, but not the
+forward conduction of the input-side junctions in the pair wells, which
+sets the LP distortion of the transistors at large inputs. So the LP THD is
+also recorded on transistors, and the dynamic range comes from there.
 """
 import math
 import re
@@ -48,7 +53,7 @@ class ModelRun:
     """One model bench run folder: its header, fitted model and supply."""
 
     def __init__(self, folder):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         for name in ("header.spice", "model_params.spice", "ddccta.osdi", "tune_bank.osdi", "model_codes.csv"):
             if not (self.folder / name).is_file():
                 raise RecordError(f"{self.folder / name}: no such file; run `make model-records`")
@@ -162,6 +167,18 @@ def amplitude_at(amplitudes, thd, level):
     return None
 
 
+def transistor_thd(folder):
+    """(amplitudes in mV, THD in percent) of the thd runs, one a vamp, in rising amplitude."""
+    points = []
+    for run in Path(folder).glob("spec/thd/typical_vamp_*"):
+        amplitude = 1e3 * float(run.name.rpartition("_")[2])
+        points.append((amplitude, measure.bench_thd(run)["thd_pct"]))
+    if len(points) < 2:
+        raise RecordError(f"{folder}: fewer than two thd runs over vamp")
+    points.sort()
+    return [point[0] for point in points], [point[1] for point in points]
+
+
 def dynamic_range_db(amplitude_peak, noise_rms):
     if amplitude_peak is None or noise_rms <= 0:
         raise RecordError("no amplitude for the THD level, or a noise figure that is not positive")
@@ -217,14 +234,25 @@ def main(arguments):
         write_record("temperature.csv", "temp_c,f0_khz,q", rows,
                      f"{source}; model at the typical process and 1.8 V, 100 nA iref, f0 code 19, Q code 16")
 
-        # dynamic range
+        # dynamic range, from the transistors
+        amplitudes, thd = transistor_thd(folder / "thd")
+        write_record("thd_lp_transistor.csv", "amplitude_mv,thd_pct",
+                     [[f"{a:g}", number(t, 4)] for a, t in zip(amplitudes, thd)],
+                     f"{source}; thd bench on transistors (extracted DDCCTA) at typical, LP at 1 kHz, "
+                     "f0 code 19, Q code 16, peak input")
         noise = measure.bench_noise(folder / "noise" / "spec" / "noise" / "typical")["vn_uvrms"]
-        amplitude = amplitude_at(LP_AMPLITUDES_MV, lp_thd, THD_LIMIT_PCT)
+        amplitude = amplitude_at(amplitudes, thd, THD_LIMIT_PCT)
+        if amplitude is None:
+            raise RecordError(f"the transistor LP THD does not reach {THD_LIMIT_PCT} % between "
+                              f"{amplitudes[0]:g} mV and {amplitudes[-1]:g} mV")
+        model_amplitude = amplitude_at(LP_AMPLITUDES_MV, lp_thd, THD_LIMIT_PCT)
+        model_text = ("the model reaches it at {:.0f} mV".format(model_amplitude) if model_amplitude
+                      else f"the model stays below it up to {LP_AMPLITUDES_MV[-1]} mV")
         write_record("dynamic_range.csv", "amplitude_1pct_mv,noise_uvrms,dr_db",
-                     [[number(amplitude, 4), number(noise, 4), number(dynamic_range_db(1e-3 * amplitude,
-                                                                                       1e-6 * noise), 4)]],
-                     f"{source}; LP input for 1 % THD at 1 kHz from the model, LP noise from the noise bench "
-                     "on transistors at typical")
+                     [[number(amplitude, 4), number(noise, 4),
+                       number(dynamic_range_db(1e-3 * amplitude, 1e-6 * noise), 4)]],
+                     f"{source}; LP input for 1 % THD at 1 kHz from the thd bench on transistors ({model_text}), "
+                     "LP noise from the noise bench on transistors, both at typical")
     except (RecordError, bench.BenchError, measure.MeasureError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

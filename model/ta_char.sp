@@ -3,6 +3,8 @@
 * ----------------------------------------------------------------------------
 * Included after the corner header and the cells. Both outputs are held at
 * vcm, as the integrating nodes and node r sit in the biquad.
+.csparam supply = {vdd}
+
 vdd    vdd  0    {vdd}
 vcm    cm   0    {vdd/2}
 vd     tp   cm   dc 0 ac 0
@@ -24,6 +26,16 @@ set wr_vecnames
 echo "measured operating point"
 dc vd -0.2 0.2 10m
 wrdata ta_curve.txt i(vop) i(von)
+
+* ---------------------------------------------------------------- output compliance
+* op swept from 50 mV off either rail with the input at +-20 mV, at the
+* nominal bias; g over the swing sets the model's output window
+let edge = supply / 2 - 0.05
+set low = "$&edge"
+let step = edge / 15
+set step = "$&step"
+dc vop -$low $low $step vd -0.02 0.02 0.04
+wrdata ta_window.txt i(vop)
 
 * ---------------------------------------------------------------- small signal over the bias
 * A figure is printed as soon as it is taken, because a vector lives only in

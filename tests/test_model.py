@@ -79,9 +79,43 @@ def tanh_table(g, v_linear, even=0.0):
     return voltage, fit.tanh_curve(voltage, g, v_linear, even, 0.0)
 
 
+def window_table(vdd=1.8, low=15e-9, high=2e-9, length=0.03, r_op=2.4e9):
+    voltage = np.linspace(-(vdd / 2 - 0.05), vdd / 2 - 0.05, 31)
+    level = voltage + vdd / 2
+    edge = low * np.exp(-level / length) - high * np.exp(-(vdd - level) / length)
+    quiet = edge - voltage / r_op
+    return np.concatenate([voltage, voltage]), np.concatenate([quiet - 13e-9, quiet + 13e-9])
+
+
+def test_output_edges_known():
+    voltage, current = window_table()
+    edges = fit.output_edges(voltage, current, 2.4e9, 1.8)
+    assert edges["edge_low"] == pytest.approx(15e-9, rel=1e-6)
+    assert edges["edge_high"] == pytest.approx(2e-9, rel=1e-6)
+    assert edges["v_edge_low"] == pytest.approx(0.03, rel=1e-6)
+    assert edges["v_edge_high"] == pytest.approx(0.03, rel=1e-6)
+
+
+def test_output_edges_tell_the_rails_apart():
+    voltage, current = window_table(low=2e-9, high=15e-9, length=0.06)
+    edges = fit.output_edges(voltage, current, 2.4e9, 1.8)
+    assert edges["edge_low"] == pytest.approx(2e-9, rel=1e-6)
+    assert edges["edge_high"] == pytest.approx(15e-9, rel=1e-6)
+    assert edges["v_edge_low"] == pytest.approx(0.06, rel=1e-6)
+
+
+def test_output_edges_refuse_garbage():
+    voltage, current = window_table()
+    with pytest.raises(fit.FitError, match="pair up"):
+        fit.output_edges(voltage[:-1], current[:-1], 2.4e9, 1.8)
+    with pytest.raises(fit.FitError, match="edge current"):
+        fit.output_edges(voltage, np.zeros_like(current), 2.4e9, 1.8)
+
+
 def test_ta_known():
     voltage, current = tanh_table(6.6e-7, 0.3, 0.02)
-    parameters, quality = fit.ta_parameters(fit.ta_figures(ta_log(CURRENTS)), voltage, current)
+    parameters, quality = fit.ta_parameters(fit.ta_figures(ta_log(CURRENTS)), voltage, current,
+                                            *window_table(r_op=2.4e9), 1.8)
     assert parameters["g_1"] == pytest.approx(1.0, abs=1e-6)
     assert parameters["g_2"] == pytest.approx(0.0, abs=1e-6)
     assert math.exp(parameters["g_0"]) == pytest.approx(6.6e-7)
@@ -212,6 +246,8 @@ def test_log_checks():
         bench.check_log("deck", 1, "")
     with pytest.raises(bench.BenchError, match="transient"):
         bench.check_log("deck", 0, "Note: Transient op started\n")
+    with pytest.raises(bench.BenchError, match="aborted"):
+        bench.check_log("deck", 0, "doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n")
     with pytest.raises(bench.BenchError, match="no such vector"):
         bench.check_log("deck", 0, "Error: no such vector lp\n")
 
@@ -223,17 +259,35 @@ def test_environment_needs_signoff(monkeypatch):
         bench.environment()
 
 
-def test_response_of_a_known_biquad(tmp_path):
-    frequency = np.logspace(1, 6.5, 400)
-    s = 2j * np.pi * frequency
-    w0 = 2 * np.pi * 8e3
-    denominator = s**2 + s * w0 / 1.5 + w0**2
-    columns = {"v(lp)": w0**2 / denominator, "v(bp)": s * w0 / denominator, "v(vsig)": np.ones_like(s)}
-    rows = ["frequency " + " ".join(f"{name} {name}" for name in columns)]
+def write_response(folder, name, lowpass, bandpass, frequency):
+    columns = {"v(lp)": lowpass, "v(bp)": bandpass, "v(vsig)": np.ones_like(lowpass)}
+    rows = ["frequency " + " ".join(f"{column} {column}" for column in columns)]
     for index, f in enumerate(frequency):
         rows.append(f"{f:.10e} " + " ".join(f"{value[index].real:.10e} {value[index].imag:.10e}"
                                            for value in columns.values()))
-    (tmp_path / "case.txt").write_text("\n".join(rows) + "\n")
+    (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+def second_order(frequency, f0, q):
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * f0
+    denominator = s**2 + s * w0 / q + w0**2
+    return w0**2 / denominator, s * w0 / denominator
+
+
+def test_response_of_a_known_biquad(tmp_path):
+    frequency = np.logspace(1, 6.5, 400)
+    write_response(tmp_path, "case", *second_order(frequency, 8e3, 1.5), frequency)
     f0, q = bench.response(tmp_path, "case")
     assert f0 == pytest.approx(8e3, rel=1e-3)
     assert q == pytest.approx(1.5, rel=1e-2)
+
+
+def test_response_refuses_a_peak_away_from_f0(tmp_path):
+    frequency = np.logspace(1, 6.5, 400)
+    lowpass, _ = second_order(frequency, 8e3, 0.7)
+    _, bandpass = second_order(frequency, 40e3, 4.0)
+    write_response(tmp_path, "case", lowpass, bandpass, frequency)
+    assert bench.response(tmp_path, "case") == (pytest.approx(8e3, rel=1e-3), None)
+    write_response(tmp_path, "flat", -lowpass, bandpass, frequency)
+    assert bench.response(tmp_path, "flat") == (None, None)

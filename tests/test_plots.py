@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_plots.py  sweep-record reader and datasheet curves
 # ----------------------------------------------------------------------------
+import math
 import sys
 from pathlib import Path
 
@@ -91,6 +92,7 @@ def test_code_sweeps_garbled(tmp_path, text, message):
 # ---------------------------------------------------------------- drawing
 def test_thd_plot_and_sentence(tmp_path):
     write(tmp_path / "thd_lp.csv", THD_LP)
+    write(tmp_path / "thd_lp_transistor.csv", THD_LP.replace("0.4", "0.6"))
     write(tmp_path / "thd_bp.csv", "# a test run\nqcode,amplitude_mv,thd_pct\n16,10,0.02\n16,100,0.9\n47,10,0.05\n47,100,2\n")
     sheet = write(tmp_path / "sheet.rst", SHEET.format(plot="thd"))
     plots.draw("thd", tmp_path, "a test run", tmp_path, sheet)
@@ -98,8 +100,18 @@ def test_thd_plot_and_sentence(tmp_path):
     assert "Drawn by doc/plots.py from the THD sweeps of the model, a test run." in sheet.read_text()
 
 
+def test_blank_cell_only_where_allowed(tmp_path):
+    text = "# a test run\nsweep,code,f0_khz,q\nq,0,,\nq,1,0.5,0.08\n"
+    record = read_record(write(tmp_path / "codes.csv", text), ["code", "f0_khz", "q"], words=["sweep"],
+                         blanks=["f0_khz", "q"])
+    assert math.isnan(record["q"][0]) and record["q"][1] == 0.08
+    with pytest.raises(RecordError, match="unparsed"):
+        read_record(tmp_path / "codes.csv", ["code", "f0_khz", "q"], words=["sweep"], blanks=["q"])
+
+
 def test_log_axis_refuses_zero(tmp_path):
     write(tmp_path / "thd_lp.csv", THD_LP.replace("10,0.01", "10,0"))
+    write(tmp_path / "thd_lp_transistor.csv", THD_LP)
     write(tmp_path / "thd_bp.csv", "# a test run\nqcode,amplitude_mv,thd_pct\n16,10,0.02\n")
     sheet = write(tmp_path / "sheet.rst", SHEET.format(plot="thd"))
     with pytest.raises(PlotError, match="at or below zero"):
