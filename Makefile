@@ -74,8 +74,9 @@ noise-cases: deps
 	done
 
 # ------------------------------------------------------------ model records
-# The model bench at the three corners and over temperature, the noise bench
-# and the thd bench over its amplitude at typical, then the long records
+# The model bench at the three corners and over temperature, the resp bench
+# over temperature, the noise bench and the thd bench over its amplitude at
+# typical, then the long records
 # through each run's fitted model: the f0 by Q grid, THD against amplitude,
 # f0 against temperature and the dynamic range, written to doc/records with
 # their plots, naming the run as RECORDS_RUN. signoff sim exits non-zero
@@ -89,6 +90,7 @@ RECORDS_VAMP := 0.2,0.4,0.6,0.7,0.8,0.9
 model-records: deps layout
 	-signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot --out $(RECORDS_OUT)/corners -j 3
 	-signoff sim $(CONFIG) model --corner typical --at temp=$(RECORDS_TEMP) --out $(RECORDS_OUT)/temperature -j 3
+	-signoff sim $(CONFIG) resp --corner typical --at temp=-40,27,85 --out $(RECORDS_OUT)/resp-temperature -j 3
 	-signoff sim $(CONFIG) noise --corner typical --out $(RECORDS_OUT)/noise -j 1
 	-signoff sim $(CONFIG) thd --corner typical --at vamp=$(RECORDS_VAMP) --out $(RECORDS_OUT)/thd -j 3
 	$(PYTHON) model/records.py $(RECORDS_OUT) "$(RECORDS_RUN)"

@@ -4,23 +4,23 @@ ddcc gain from each y input to x at 1 kHz
 * DDCC tracking error over its four y inputs
 * ----------------------------------------------------------------
 
+.csparam level_v  = {vydc}
+.csparam middle_v = {vdd/2}
+.csparam supply_v = {vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * The pseudo-resistor nodes need far more than the default 100 DC
-* iterations. At ff, -40 C and 1.95 V, 1000 still ends in gmin and source
-* stepping failures and a transient operating point; 10000 converges. This
-* first point only reads the source levels, and every later analysis solves
-* its own.
+* iterations. At ff, -40 C and 1.95 V, 1000 ends in gmin and source stepping
+* failures and a transient operating point; 10000 converges.
 option itl1=10000
-echo "warm-up operating point"
-op
 echo "measured operating point"
-let level = v(yp1s)
-let middle = v(vcm)
-let supply = v(vdd)
+let level = level_v
+let middle = middle_v
+let supply = supply_v
 set level = "$&level"
 set middle = "$&middle"
 set supply = "$&supply"

@@ -432,9 +432,13 @@ def _temperature():
 
 
 def bench_noise(folder, temperature_c=None):
-    """.noise of the circuit plus the shot noise of the well junctions, in quadrature."""
+    """.noise of the circuit plus the shot noise of the well junctions, in quadrature, at lp.
+
+    The circuit noise of bp over the same band is printed beside it, without
+    a shot term."""
     temperature_c = _temperature() if temperature_c is None else temperature_c
     circuit = single_row(read_table(folder / "noise_total.txt"), "vn_circuit")
+    bandpass = single_row(read_table(folder / "noise_bp_total.txt"), "vn_bp_circuit")
     shot, densities = {}, {}
     for cell in CELLS:
         for well in "ab":
@@ -447,6 +451,7 @@ def bench_noise(folder, temperature_c=None):
     figures = {"vn_circuit_uvrms": 1e6 * circuit, "vn_shot_uvrms": 1e6 * shot_total,
                "vn_uvrms": 1e6 * math.hypot(circuit, shot_total)}
     figures.update({f"shot_{name}_uvrms": 1e6 * value for name, value in shot.items()})
+    figures["vn_bp_circuit_uvrms"] = 1e6 * bandpass
     return figures
 
 

@@ -64,5 +64,12 @@ wrdata noise_total.txt vn_circuit
 * plots are numbered on from earlier analyses, so it is named by place
 setplot previous
 wrdata noise_spectrum.txt onoise_spectrum
+
+* ------------------------------------------------------------ band-pass noise
+* Circuit noise of bp over the same band, so that the BP range at f0 can be
+* stated. The well shot term is taken for lp alone.
+noise v(bp, vcm) vsig dec 20 10 20k
+let vn_bp_circuit = onoise_total
+wrdata noise_bp_total.txt vn_bp_circuit
 .endc
 .end

@@ -442,7 +442,7 @@ and the bias are simulated from their netlists.
 .. results: end
 
 The LP noise at fast_hot holds the estimated shot noise of the six pair
-wells, added in quadrature to the .noise result (section 7). Figure 2 shows
+wells, added in quadrature to the .noise result (section 8). Figure 2 shows
 the four responses at typical. Above 100 kHz hp and notch rise about 3.6 dB
 near 270 kHz, from a resonance of node r, which TA3 alone holds, and lp comes
 back to about -30 dB there, fed by U1's well B through its 1.0 pF input
@@ -519,17 +519,86 @@ Not drawn yet. It comes from the LP noise spectrum of the noise bench.
 
 Drawn by layout/plot.py from the cells of the layout script (`make layout`).
 
-7. Simulation conditions
+7. Behavioural model
+===================
+
+model/ddccta.va is a Verilog-A DDCCTA and model/tune_bank.va a model of the
+tune bank and of the bias, both compiled by OpenVAF for ngspice. The model
+bench fits them at each corner from block runs of the very netlist that the
+sign-off simulates, the DDCC and the TA extracted from their layout, and so
+follows every change of the cells. Table 4 lists what the model carries and
+the block run that sets it.
+
+.. list-table:: Table 4. Model parameters
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Part
+     - Model
+     - Taken from
+   * - DDCC tracking
+     - x = vcm plus each y input against vcm times its own gain, with the
+       sign of its port
+     - AC gain from each y input to x at 1 kHz, in the fixture of the
+       ddcc_gain row (x loaded by the TA and 0.5 pF)
+   * - Follower
+     - one pole, and the output resistance of x
+     - phase of x at 100 kHz, AC current into x at 1 kHz
+   * - Input network
+     - each y input and x reach a well at vcm plus 0.29 (yp1 + yp2 against
+       vcm) through CB
+     - input admittance of yp1 at 10 kHz and the well over yp1 at 1 kHz
+   * - x range
+     - soft clip at 0.8 of half the supply
+     - not characterised
+   * - TA g, op and on resistance, gm pole, on pole, on over op
+     - quadratics in ln(Iset / 100 nA)
+     - AC runs at Iset from 2 nA to 1.2 uA, the phase taken at the f0 that
+       each Iset gives
+   * - TA large signal
+     - g vl tanh((v + e v^2) / vl)
+     - DC sweep of tp over +-0.2 V at 100 nA
+   * - op compliance
+     - exponential currents within about 0.15 V of each rail
+     - DC sweep of op to 50 mV from each rail at 100 nA
+   * - Tune bank
+     - the weight of every f0 and Q leg
+     - operating points with one leg on at a time
+   * - vcm
+     - half the supply behind 10 kOhm
+     - not characterised
+
+The bench sweeps the model biquad over all 64 f0 codes at Q code 16 and
+all 64 Q codes at f0 code 19, then runs the transistor biquad at the f0
+codes whose model f0 lies nearest 4, 10 and 16 kHz. It prints the worst f0
+difference (row model_f0_agreement), the smallest rise of f0 from one code
+to the next (model_f0_monotonic) and the worst Q error against (q + 1) / 24
+from Q code 16 up (model_q_error). Table 3 gives their figures. `make
+model-records` runs the long records through the fitted model of each
+corner: the f0 by Q grid, THD against amplitude and f0 against temperature
+(figures 3 to 5 and doc/records).
+
+The model has no noise. It holds the distortion of the TA, of the op
+compliance and of the x clip, but not the forward conduction of the
+input-side junctions of the pair wells, which sets the LP distortion of the
+transistors at large inputs, so its LP THD is lower there (figure 4). The
+dynamic range of table 7 is therefore taken from the thd bench on
+transistors. Below about Q code 3 the pole of node r, which TA3 alone holds,
+falls near f0, and the response of both the model and the transistors is
+third order, with a band-pass peak near 45 kHz at f0 code 19. The Q codes
+that the specification covers (Q 0.707 to 2) lie far above that.
+
+8. Simulation conditions
 ========================
 
 Every figure is from ngspice 45 with the kit's continuous models at the
-corners of table 4. The DDCC and the TA are drawn by the layout script and
+corners of table 5. The DDCC and the TA are drawn by the layout script and
 simulated as Magic's capacitance extraction in all three places, with the
 n-well diodes of their wells added one level up from the drawn figures. The
 tune bank and the bulk bias are simulated on the schematic, with junction
 areas on every MOS and estimated wire capacitance.
 
-.. list-table:: Table 4. Corners
+.. list-table:: Table 5. Corners
    :header-rows: 1
 
    * - Corner
@@ -567,7 +636,7 @@ power-up. The recovery bench runs the whole biquad from discharged capacitors
 through a 100 us supply ramp with settle held for 1 ms.
 
 Each feedback loop is opened for the loop bench at a tie that the level above
-its leaf cell makes, as table 5 lists. The bench defines those two wrappers
+its leaf cell makes, as table 6 lists. The bench defines those two wrappers
 again with a Tian probe in each tie, so every return ratio is taken in place
 with its real loads. For the DDCC loops node a is held to vss by 1 F, which
 keeps the filter's own loop out, and lp by 1 F too, since with only a held,
@@ -575,7 +644,7 @@ lp would float on C2. For the vcm and vbg loops those holds are lowered to
 1 fF, because with a held, lp integrates every move of vcm and the supply
 current it draws comes back to the buffer through the half-supply divider.
 
-.. list-table:: Table 5. Loop break points
+.. list-table:: Table 6. Loop break points
    :header-rows: 1
 
    * - Loop
@@ -601,7 +670,7 @@ operating point, takes the transimpedance from each well to lp, and adds
 2 q I coth(V / 2 n U_T) to the .noise result in quadrature. The diodes sit
 in the DDCCTA wrapper, so the same reading serves an extracted cell.
 
-8. Changes from the 1 V original
+9. Changes from the 1 V original
 ================================
 
 The DDCCTA and its multiple-input bulk-driven pair follow Kumngern, Khateb
@@ -634,13 +703,13 @@ Junction bias when hot
    pair device and by the input-side junctions of its cut-off resistors. The
    pair bias keeps that forward bias near 35 mV, below the 0.3 V of the
    specification. The shot noise of those junctions is counted in the noise
-   figure (section 7), and the input capacitors are 1.0 pF, not 0.5 pF, to
+   figure (section 8), and the input capacitors are 1.0 pF, not 0.5 pF, to
    keep it inside the noise limit.
 
-9. Comparison with the original
-===============================
+10. Comparison with the original
+================================
 
-Table 6 sets this IP beside the original. The original's figures are from
+Table 7 sets this IP beside the original. The original's figures are from
 Kumngern, Khateb and Kulej, "1-V Mixed-Mode Universal Filter Using
 Differential Difference Current Conveyor Transconductance Amplifiers"
 (section 3 and Table 4). The figure of merit is the power over twice f0 times
@@ -648,7 +717,7 @@ the dynamic range.
 
 .. comparison: begin
 
-.. list-table:: Table 6. Comparison with the 1 V original
+.. list-table:: Table 7. Comparison with the 1 V original
    :header-rows: 1
    :widths: 30 35 35
 
@@ -691,7 +760,7 @@ yet, so DR and FOM say no record.
 
 .. comparison: end
 
-10. Not provided
+11. Not provided
 ================
 
 The current-mode outputs of the original are not provided, and are left for
@@ -699,20 +768,23 @@ later work. The IP has no logic. The f0 and Q pins are static levels that
 switch mirror legs of the tune bank directly, and settle drives the well
 switches, so there is no logic bench and no OpenROAD flow.
 
-11. Planted faults
+12. Planted faults
 ==================
 
-The sign-off plants two faults, each in a copy of the project. In the
+The sign-off plants three faults, each in a copy of the project. In the
 circuit, the iset pins of U2 and U3 are swapped in the biquad, so TA2 runs on
 the Q current. f0 falls to about 8.25 kHz, and the centre_typical row must
 fail. A swapped y input of the hp summer was tried first, but it turns the
 loop to positive feedback, and the response then has no LP phase crossing to
-measure. In the layout, the two upper islands of the input pair take each
+measure. The second circuit fault builds the top leg of the f0 bank from the
+16-unit leg, so f0 code 32 turns on 17 units instead of 33. The model bench
+fits the bank's leg weights from the faulty netlist, its f0 then falls from
+code 31 to code 32 (by 45 % at typical), and the model_f0_monotonic row must
+fail. In the layout, the two upper islands of the input pair take each
 other's drain, so two fingers of M1 sit in the well of M2 and the other way
-round. DRC still passes, and LVS of the ddcc must fail. A second circuit
-fault, caught through the f0 sweep of the model, is planned.
+round. DRC still passes, and LVS of the ddcc must fail.
 
-12. Open items
+13. Open items
 ==============
 
 signoff/pending lists every row that is not met and every part that is not

@@ -13,7 +13,8 @@ codes        codes_typical.csv, codes_slow_cold.csv,   doc/f0_q_codes.png
              codes_fast_hot.csv
 thd          thd_lp.csv, thd_lp_transistor.csv and      doc/thd.png
              thd_bp.csv
-temperature  temperature.csv                           doc/f0_temperature.png
+temperature  temperature.csv and                        doc/f0_temperature.png
+             temperature_transistor.csv
 noise        noise_spectrum.txt of a noise run         doc/noise.png
 
 The records are normally doc/records/, and a run folder is for example
@@ -152,12 +153,17 @@ def draw_thd(folder, label, output):
 # ---------------------------------------------------------------- temperature
 def draw_temperature(folder, label, output):
     record = read_record(Path(folder) / "temperature.csv", ["temp_c", "f0_khz", "q"])
+    transistor = read_record(Path(folder) / "temperature_transistor.csv", ["temp_c", "f0_khz", "q"],
+                             words=["status"], blanks=["f0_khz", "q"])
     order = np.argsort(record["temp_c"])
     temperature = np.array(record["temp_c"])[order]
 
     figure, (f0_axis, q_axis) = new_figure(2)
-    f0_axis.plot(temperature, np.array(record["f0_khz"])[order], marker=".")
-    q_axis.plot(temperature, np.array(record["q"])[order], marker=".")
+    f0_axis.plot(temperature, np.array(record["f0_khz"])[order], marker=".", label="model")
+    q_axis.plot(temperature, np.array(record["q"])[order], marker=".", label="model")
+    f0_axis.plot(transistor["temp_c"], transistor["f0_khz"], "o", label="transistors")
+    q_axis.plot(transistor["temp_c"], transistor["q"], "o", label="transistors")
+    q_axis.legend(fontsize=7)
     f0_axis.set_ylabel("f0 (kHz)")
     q_axis.set_ylabel("Q")
     for axis in (f0_axis, q_axis):

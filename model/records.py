@@ -6,11 +6,12 @@
 
     python3 model/records.py FOLDER RUN_NAME
 
-FOLDER holds four signoff runs that `make model-records` makes:
+FOLDER holds five signoff runs that `make model-records` makes:
 corners/ (the model bench at the three corners), temperature/ (the model
-bench at typical over the temperature range), noise/ (the noise bench at
-typical) and thd/ (the thd bench on transistors at typical over its input
-amplitude vamp). Each model run folder keeps its fitted model, compiled OSDI files
+bench at typical over the temperature range), resp-temperature/ (the resp
+bench on transistors at typical at -40 C, 27 C and 85 C), noise/ (the noise
+bench at typical) and thd/ (the thd bench on transistors at typical over
+its input amplitude vamp). Each model run folder keeps its fitted model, compiled OSDI files
 and corner header, so the records here simulate the very model that the run
 fitted. RUN_NAME names the runs in every record's first line.
 
@@ -42,6 +43,7 @@ LP_AMPLITUDES_MV = (20, 50, 100, 150, 200, 300, 400, 500, 600, 700, 800)
 BP_AMPLITUDES_MV = (10, 20, 35, 50, 75, 100, 150, 200, 300)
 BP_Q_CODES = (16, 47)
 THD_LIMIT_PCT = 1.0
+TEMPERATURE = r"^\.temp\s+(\S+)"
 
 
 class RecordError(Exception):
@@ -57,16 +59,9 @@ class ModelRun:
         for name in ("header.spice", "model_params.spice", "ddccta.osdi", "tune_bank.osdi", "model_codes.csv"):
             if not (self.folder / name).is_file():
                 raise RecordError(f"{self.folder / name}: no such file; run `make model-records`")
-        header = (self.folder / "header.spice").read_text()
-        self.vdd = self._number(header, r"^\.param vdd\s*=\s*(\S+)")
-        self.temperature = self._number(header, r"^\.temp\s+(\S+)")
+        self.vdd = deck_number(self.folder / "header.spice", r"^\.param vdd\s*=\s*(\S+)")
+        self.temperature = deck_number(self.folder / "header.spice", TEMPERATURE)
         self.osdi = [self.folder / "ddccta.osdi", self.folder / "tune_bank.osdi"]
-
-    def _number(self, text, pattern):
-        match = re.search(pattern, text, re.M)
-        if not match:
-            raise RecordError(f"{self.folder / 'header.spice'}: no line matching {pattern!r}")
-        return float(match.group(1))
 
     def codes(self):
         """{(sweep, code): (f0_khz, q)}, None where the run has no figure."""
@@ -93,6 +88,14 @@ class ModelRun:
         except bench.BenchError as error:
             raise RecordError(str(error)) from None
         return work
+
+
+def deck_number(deck, pattern):
+    """The number of the first line of a deck that matches pattern."""
+    match = re.search(pattern, Path(deck).read_text() if Path(deck).is_file() else "", re.M)
+    if not match:
+        raise RecordError(f"{deck}: no line matching {pattern!r}")
+    return float(match.group(1))
 
 
 def model_runs(folder):
@@ -234,13 +237,31 @@ def main(arguments):
         write_record("temperature.csv", "temp_c,f0_khz,q", rows,
                      f"{source}; model at the typical process and 1.8 V, 100 nA iref, f0 code 19, Q code 16")
 
+        # f0 and Q against temperature on transistors; a run without a true
+        # operating point is recorded as such
+        rows = []
+        for run in Path(folder / "resp-temperature").glob("spec/resp/typical_temp_*"):
+            temperature = deck_number(run / "run.sp", TEMPERATURE)
+            try:
+                measure.check_operating_point(run)
+                figures = measure.bench_resp(run)
+                rows.append((temperature, [f"{temperature:g}", number(figures["f0_khz"]), number(figures["q"]), "solved"]))
+            except measure.MeasureError as error:
+                rows.append((temperature, [f"{temperature:g}", "", "", f"no figure ({error})".replace(",", ";")]))
+        if not rows:
+            raise RecordError(f"{folder / 'resp-temperature'}: no resp runs")
+        write_record("temperature_transistor.csv", "temp_c,f0_khz,q,status", [row for _, row in sorted(rows)],
+                     f"{source}; resp bench on transistors (extracted DDCCTA), typical process, 1.8 V, 100 nA iref, "
+                     "f0 code 19, Q code 16")
+
         # dynamic range, from the transistors
         amplitudes, thd = transistor_thd(folder / "thd")
         write_record("thd_lp_transistor.csv", "amplitude_mv,thd_pct",
                      [[f"{a:g}", number(t, 4)] for a, t in zip(amplitudes, thd)],
                      f"{source}; thd bench on transistors (extracted DDCCTA) at typical, LP at 1 kHz, "
                      "f0 code 19, Q code 16, peak input")
-        noise = measure.bench_noise(folder / "noise" / "spec" / "noise" / "typical")["vn_uvrms"]
+        noise_run = folder / "noise" / "spec" / "noise" / "typical"
+        noise = measure.bench_noise(noise_run, temperature_c=deck_number(noise_run / "run.sp", TEMPERATURE))["vn_uvrms"]
         amplitude = amplitude_at(amplitudes, thd, THD_LIMIT_PCT)
         if amplitude is None:
             raise RecordError(f"the transistor LP THD does not reach {THD_LIMIT_PCT} % between "

@@ -513,6 +513,7 @@ def test_junction_shot_refuses_garbage():
 def write_noise_case(folder, junction_u1b):
     frequency = np.linspace(10, 20e3, 401)
     write_table(folder / "noise_total.txt", {"scale": np.array([0.0]), "vn_circuit": np.array([200e-6])})
+    write_table(folder / "noise_bp_total.txt", {"scale": np.array([0.0]), "vn_bp_circuit": np.array([150e-6])})
     for name in (f"u{cell}{well}" for cell in "123" for well in "ab"):
         current = junction_u1b if name == "u1b" else 0.0
         (folder / f"noise_junctions_{name}.txt").write_text(f"current voltage\n{current:.6e} 0.6\n0.0 0.7\n")
@@ -526,6 +527,14 @@ def test_noise_adds_in_quadrature(tmp_path):
     assert figures["vn_shot_uvrms"] == pytest.approx(1e6 * shot, rel=1e-6)
     assert figures["vn_uvrms"] == pytest.approx(1e6 * math.hypot(200e-6, shot), rel=1e-6)
     assert figures["vn_uvrms"] > figures["vn_circuit_uvrms"]
+    assert figures["vn_bp_circuit_uvrms"] == pytest.approx(150.0)
+
+
+def test_noise_fails_without_the_band_pass_table(tmp_path):
+    write_noise_case(tmp_path, 1e-12)
+    (tmp_path / "noise_bp_total.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.bench_noise(tmp_path, temperature_c=27.0)
 
 
 def test_noise_fails_without_a_well_table(tmp_path):

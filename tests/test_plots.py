@@ -126,6 +126,15 @@ def test_missing_sentence_leaves_no_plot(tmp_path):
     assert not (tmp_path / "f0_temperature.png").exists()
 
 
+def test_temperature_plot_with_a_transistor_point_missing(tmp_path):
+    write(tmp_path / "temperature.csv", "# a test run\ntemp_c,f0_khz,q\n-40,9.8,0.70\n85,10.2,0.71\n")
+    write(tmp_path / "temperature_transistor.csv",
+          "# a test run\ntemp_c,f0_khz,q,status\n-40,,,no figure\n85,10.1,0.70,solved\n")
+    sheet = write(tmp_path / "sheet.rst", SHEET.format(plot="temperature"))
+    plots.draw("temperature", tmp_path, "a test run", tmp_path, sheet)
+    assert (tmp_path / "f0_temperature.png").stat().st_size > 0
+
+
 def test_noise_spectrum(tmp_path):
     write(tmp_path / "noise_spectrum.txt", " frequency onoise_spectrum\n 1.0e1 1.5e-6\n 1.0e3 1.4e-6\n 1.0e5 2.0e-8\n")
     sheet = write(tmp_path / "sheet.rst", SHEET.format(plot="noise"))
