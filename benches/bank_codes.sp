@@ -39,7 +39,7 @@ VB3  ib3   0 0.45
 VBB  ibias 0 0.45
 
 XDUT iref f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 ib1 ib2 ib3 iset1 iset2 iset3 ibias
-+ vbank 0 tune_bank
++ 0 vbank 0 tune_bank
 
 .control
 set num_threads=1
@@ -174,7 +174,8 @@ let ib2_ua   = -i(VB2) * 1e6
 let ib3_ua   = -i(VB3) * 1e6
 let ibias_ua = -i(VBB) * 1e6
 let viref_v  = v(iref)
-print iset1_na iset2_na iset3_na ib1_ua ib2_ua ib3_ua ibias_ua viref_v
+let iref_headroom_v = vddv - v(iref)
+print iset1_na iset2_na iset3_na ib1_ua ib2_ua ib3_ua ibias_ua viref_v iref_headroom_v
 destroy all
 
 * f = 19, q = 47, the mismatch point

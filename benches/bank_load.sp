@@ -39,7 +39,7 @@ VB3  ib3   0 {vdd/2 + 0.1}
 VBB  ibias 0 {vdd/2 + 0.1}
 
 XDUT iref f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 ib1 ib2 ib3 iset1 iset2 iset3 ibias
-+ vdd 0 tune_bank
++ 0 vdd 0 tune_bank
 
 * ---------------------------------------------------------------- loads
 XTA1 cm cm cm cm pin1 vdd 0 ta

@@ -24,7 +24,7 @@ xc2c lp vss sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 xc2d lp vss sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 
 * ------------------------------------------------------------ bias
-xbank iref f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 ib1 ib2 ib3 iset1 iset2 iset3 ibias vdd vss tune_bank
+xbank iref f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 ib1 ib2 ib3 iset1 iset2 iset3 ibias settle vdd vss tune_bank
 xbias ibias vcm vbg vdd vss bias_loops
 
 * ------------------------------------------------------------ wire estimates

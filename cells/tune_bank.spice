@@ -45,9 +45,13 @@ X2 d g vss tune_bank_leg16
 * voltage. The switch is standard-Vt and 4 um long to keep its off leakage
 * near 1 pA at 85 C. The second inverter's NMOS is long too, because its
 * leakage is drawn from iref while the leg is on.
-.subckt tune_bank_switch out d bit vcas vdd vss
-XMN1 bitb bit  vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMP1 bitb bit  vdd  vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* While settle is high the first gate (a NOR of bit and settle) enables
+* every leg, so the TA bias nodes charge at the top current during the hold.
+.subckt tune_bank_switch out d bit settle vcas vdd vss
+XMN1 bitb bit    vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMN3 bitb settle vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP1 norm bit    vdd  vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP3 bitb settle norm vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMN2 en   bitb vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=4   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP2 en   bitb vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS  out  en   d    vss sky130_fd_pr__nfet_01v8     w=0.42 l=4   ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -62,7 +66,7 @@ XM2 d g s   vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   ad=2.32  as=2.32  pd=16.
 
 * ---------------------------------------------------------------- bank
 .subckt tune_bank iref f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 ib1 ib2 ib3
-+ iset1 iset2 iset3 ibias vdd vss
++ iset1 iset2 iset3 ibias settle vdd vss
 
 * reference diode
 * I_LSB is iref over the unit count here (19 units, 5.26 nA). Add or remove
@@ -72,10 +76,11 @@ XREF16 vg   vg   vss tune_bank_leg16
 XREF2  vg   vg   vss tune_bank_leg2
 XREF1  vg   vg   vss tune_bank_unit
 
-* The top diode lifts iref to the vcas rail that gates every leg switch.
-* It is as long as the switch, so an enabled leg sits a few tenths of a volt
-* above vg whatever the pin voltage.
-XMT    iref iref vg  vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The top diode lifts iref to the vcas rail that gates every leg switch, so
+* an enabled leg sits a few tenths of a volt above vg whatever the pin
+* voltage. W/L 1 keeps vdd - v(iref) at 0.37 V at slow_cold, room for the
+* reference source; the 0.42/8 device of the first cut left 0.25 V.
+XMT    iref iref vg  vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * f0 bank, one unit always on
 XFON   flon vg vss tune_bank_unit
@@ -85,13 +90,13 @@ XF2    fl2  vg vss tune_bank_leg4
 XF3    fl3  vg vss tune_bank_leg8
 XF4    fl4  vg vss tune_bank_leg16
 XF5    fl5  vg vss tune_bank_leg32
-XSFON  fsum flon vdd iref vdd vss tune_bank_switch
-XSF0   fsum fl0 f0  iref vdd vss tune_bank_switch
-XSF1   fsum fl1 f1  iref vdd vss tune_bank_switch
-XSF2   fsum fl2 f2  iref vdd vss tune_bank_switch
-XSF3   fsum fl3 f3  iref vdd vss tune_bank_switch
-XSF4   fsum fl4 f4  iref vdd vss tune_bank_switch
-XSF5   fsum fl5 f5  iref vdd vss tune_bank_switch
+XSFON  fsum flon vdd settle iref vdd vss tune_bank_switch
+XSF0   fsum fl0 f0 settle iref vdd vss tune_bank_switch
+XSF1   fsum fl1 f1 settle iref vdd vss tune_bank_switch
+XSF2   fsum fl2 f2 settle iref vdd vss tune_bank_switch
+XSF3   fsum fl3 f3 settle iref vdd vss tune_bank_switch
+XSF4   fsum fl4 f4 settle iref vdd vss tune_bank_switch
+XSF5   fsum fl5 f5 settle iref vdd vss tune_bank_switch
 
 * f0 total turned up
 * Standard-Vt mirror under a low-Vt cascode on the same gate line. The Vt
@@ -112,8 +117,8 @@ XI1A   il1  qg vss tune_bank_leg16
 XI1B   il1  qg vss tune_bank_leg8
 XI2A   il2  qg vss tune_bank_leg16
 XI2B   il2  qg vss tune_bank_leg8
-XSI1   iset1 il1 vdd iref vdd vss tune_bank_switch
-XSI2   iset2 il2 vdd iref vdd vss tune_bank_switch
+XSI1   iset1 il1 vdd settle iref vdd vss tune_bank_switch
+XSI2   iset2 il2 vdd settle iref vdd vss tune_bank_switch
 
 * Q bank, one unit always on
 XQON   qlon  qg vss tune_bank_unit
@@ -123,13 +128,13 @@ XQ2    ql2   qg vss tune_bank_leg4
 XQ3    ql3   qg vss tune_bank_leg8
 XQ4    ql4   qg vss tune_bank_leg16
 XQ5    ql5   qg vss tune_bank_leg32
-XSQON  iset3 qlon vdd iref vdd vss tune_bank_switch
-XSQ0   iset3 ql0  q0  iref vdd vss tune_bank_switch
-XSQ1   iset3 ql1  q1  iref vdd vss tune_bank_switch
-XSQ2   iset3 ql2  q2  iref vdd vss tune_bank_switch
-XSQ3   iset3 ql3  q3  iref vdd vss tune_bank_switch
-XSQ4   iset3 ql4  q4  iref vdd vss tune_bank_switch
-XSQ5   iset3 ql5  q5  iref vdd vss tune_bank_switch
+XSQON  iset3 qlon vdd settle iref vdd vss tune_bank_switch
+XSQ0   iset3 ql0  q0 settle iref vdd vss tune_bank_switch
+XSQ1   iset3 ql1  q1 settle iref vdd vss tune_bank_switch
+XSQ2   iset3 ql2  q2 settle iref vdd vss tune_bank_switch
+XSQ3   iset3 ql3  q3 settle iref vdd vss tune_bank_switch
+XSQ4   iset3 ql4  q4 settle iref vdd vss tune_bank_switch
+XSQ5   iset3 ql5  q5 settle iref vdd vss tune_bank_switch
 
 * ---------------------------------------------------------------- DDCC and bulk bias
 * 40 nA from the reference, five times up in PMOS, then 200 nA into a

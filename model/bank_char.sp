@@ -31,7 +31,7 @@ VB3  ib3   0 {vdd - 0.58}
 VBB  ibias 0 {vdd - 0.63}
 
 XDUT iref f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4 q5 ib1 ib2 ib3 iset1 iset2 iset3 ibias
-+ vdd 0 tune_bank
++ 0 vdd 0 tune_bank
 
 .control
 set num_threads=1
