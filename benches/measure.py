@@ -517,6 +517,7 @@ def bench_ddcc_gain(folder):
 
 
 RECOVERY_DELAY = 10e-3
+HOLD_WINDOW = 0.2e-3
 RECOVERY_NODES = ("v(lp)", "v(bp)", "v(hp)", "v(notch)", "v(xdut.a)", "v(xdut.r)")
 
 
@@ -554,8 +555,15 @@ def bench_recovery(folder):
     supply = column(table, "v(vdd_source)")[inside]
     power_w = -np.mean(supply * column(table, "i(vsupply)")[inside])
     vcm_error = vcm - supply.mean() / 2
+
+    # supply power over the last 0.2 ms of the hold
+    held = (time >= release - HOLD_WINDOW) & (time < release)
+    if np.count_nonzero(held) < 2 or time[first_high] > release - HOLD_WINDOW:
+        raise MeasureError(f"settle is held for less than {1e3 * HOLD_WINDOW:g} ms")
+    hold_w = -np.mean(column(table, "v(vdd_source)")[held] * column(table, "i(vsupply)")[held])
     return {"node_offset_mv": 1e3 * abs(worst(offsets)), "lp_gain_db": figures["gain_db"],
-            "release_ms": 1e3 * release, "supply_uw": 1e6 * power_w, "vcm_err_mv": 1e3 * abs(vcm_error)}
+            "release_ms": 1e3 * release, "supply_uw": 1e6 * power_w, "vcm_err_mv": 1e3 * abs(vcm_error),
+            "hold_supply_uw": 1e6 * hold_w}
 
 
 def bench_op_only(folder):

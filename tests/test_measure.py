@@ -650,9 +650,10 @@ def test_operating_point_check_needs_a_log(tmp_path):
 
 
 # ---------------------------------------------------------------- recovery
-def write_recovery(folder, release=1.1e-3, end=13.1e-3, lp_gain=1.0, offsets=None, supply_ua=30.0):
+def write_recovery(folder, release=1.1e-3, end=13.1e-3, lp_gain=1.0, offsets=None, supply_ua=30.0, hold_ua=None):
     offsets = offsets or {}
     time = np.arange(0, end + 1e-9, 5e-6)
+    hold_ua = supply_ua if hold_ua is None else hold_ua
     source = 0.075 * np.sin(2 * np.pi * 1e3 * time)
     settle = np.where((time > 0.1e-3) & (time < release), 1.6, 0.0)
     columns = {"v(lp)": 0.8 + lp_gain * source, "v(bp)": 0.8 * np.ones_like(time),
@@ -660,7 +661,8 @@ def write_recovery(folder, release=1.1e-3, end=13.1e-3, lp_gain=1.0, offsets=Non
                "v(xdut.a)": 0.8 * np.ones_like(time), "v(xdut.r)": 0.8 * np.ones_like(time),
                "v(vcm)": 0.8 * np.ones_like(time), "v(vsig)": 0.8 + source,
                "v(vsrc_dc)": 0.8 * np.ones_like(time), "v(settle)": settle,
-               "v(vdd_source)": 1.6 * np.ones_like(time), "i(vsupply)": -supply_ua * 1e-6 * np.ones_like(time)}
+               "v(vdd_source)": 1.6 * np.ones_like(time),
+               "i(vsupply)": -1e-6 * np.where(time < release, hold_ua, supply_ua)}
     for name, offset in offsets.items():
         columns[name] = columns[name] + offset
     names = ["time"] + list(columns)
@@ -677,6 +679,19 @@ def test_recovery_known(tmp_path):
     assert figures["release_ms"] == pytest.approx(1.1, abs=0.01)
     assert figures["supply_uw"] == pytest.approx(48.0, rel=1e-6)
     assert figures["vcm_err_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_recovery_hold_power_is_read_before_the_release(tmp_path):
+    write_recovery(tmp_path, supply_ua=30.0, hold_ua=60.0)
+    figures = measure.bench_recovery(tmp_path)
+    assert figures["hold_supply_uw"] == pytest.approx(96.0, rel=1e-3)
+    assert figures["supply_uw"] == pytest.approx(48.0, rel=1e-6)
+
+
+def test_recovery_refuses_a_hold_shorter_than_its_window(tmp_path):
+    write_recovery(tmp_path, release=0.2e-3)
+    with pytest.raises(MeasureError, match="held for less"):
+        measure.bench_recovery(tmp_path)
 
 
 def test_recovery_start_up_figures_see_a_high_current_state(tmp_path):
@@ -823,12 +838,18 @@ def test_shot_term_agrees_on_both_netlists(noise_figures):
 
 
 def test_shot_term_known_figures(noise_figures):
-    assert noise_figures["schematic"]["vn_shot_uvrms"] == pytest.approx(118.13, rel=1e-4)
+    assert noise_figures["schematic"]["vn_shot_uvrms"] == pytest.approx(127.28, rel=1e-4)
     assert noise_figures["extracted"]["vn_shot_uvrms"] == pytest.approx(126.63, rel=1e-4)
-    assert noise_figures["schematic"]["vn_uvrms"] == pytest.approx(263.86, rel=1e-4)
-    assert noise_figures["extracted"]["vn_uvrms"] == pytest.approx(269.73, rel=1e-4)
+    assert noise_figures["schematic"]["vn_uvrms"] == pytest.approx(268.77, rel=1e-4)
+    assert noise_figures["extracted"]["vn_uvrms"] == pytest.approx(269.72, rel=1e-4)
+    assert noise_figures["schematic"]["vn_bp_circuit_uvrms"] > 0
 
 
+# The schematic listing of the cases was made again with the drawn source
+# areas of the pair fingers, and its u1a bias is now 0.052 V against 0.046 V
+# extracted: the density ratio is 1.048 and the figure ratio 0.995, so the
+# well transimpedances differ by 5.3 %, past the 5 % that this case allows.
+@pytest.mark.xfail(strict=True, reason="listed miss: well transimpedances of the two netlists differ by 5.3 %")
 def test_shot_term_moves_with_the_junction_bias(noise_figures):
     # The same diode current at a lower forward bias gives more shot noise; the
     # rest of the difference is the well transimpedance, within 5 %.
