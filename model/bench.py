@@ -180,6 +180,17 @@ def response(folder, name):
     return f0, (q if abs(centre / f0 - 1) <= 0.25 else None)
 
 
+def second_order(sweep, nominal):
+    """(f0, Q) of each code of a Q sweep, with Q dropped where f0 is more than 25 % from nominal.
+
+    Far from the nominal f0 the pole of node r has joined the loop (at the
+    lowest Q codes), the LP phase crosses -90 deg at that resonance instead,
+    and a band-pass peak there gives no Q of the filter."""
+    if nominal is None or nominal <= 0:
+        raise BenchError("no f0 at the nominal Q code to judge the sweep against")
+    return [(f0, q if f0 is not None and abs(f0 / nominal - 1) <= 0.25 else None) for f0, q in sweep]
+
+
 def csv_number(value):
     return "" if value is None else f"{value:.6g}"
 
@@ -234,7 +245,7 @@ def main():
         sweeps += [(f"model_q{code}", F_NOMINAL, code) for code in range(CODES)]
         run(folder, "model_sweeps", model_deck(header, folder, osdi, sweep_lines(sweeps, vdd)))
         by_f = [response(folder, f"model_f{code}") for code in range(CODES)]
-        by_q = [response(folder, f"model_q{code}") for code in range(CODES)]
+        by_q = second_order([response(folder, f"model_q{code}") for code in range(CODES)], by_f[F_NOMINAL][0])
         rows = ["sweep,code,f0_khz,q"]
         for sweep, results in (("f", by_f), ("q", by_q)):
             rows += [f"{sweep},{code},{csv_number(f0 and f0 / 1e3)},{csv_number(q)}"

@@ -76,6 +76,9 @@ class ModelRun:
             table[(words[0], int(words[1]))] = tuple(float(word) if word else None for word in words[2:])
         if len(table) != 2 * bench.CODES:
             raise RecordError(f"{self.folder / 'model_codes.csv'}: {len(table)} codes, {2 * bench.CODES} expected")
+        q_sweep = [table[("q", code)] for code in range(bench.CODES)]
+        for code, figures in enumerate(bench.second_order(q_sweep, table[("q", bench.Q_NOMINAL)][0])):
+            table[("q", code)] = figures
         return table
 
     def simulate(self, name, control):
@@ -122,8 +125,9 @@ def grid(run):
     for f_code in range(bench.CODES):
         sweeps = [(f"grid_{q_code}", f_code, q_code) for q_code in range(bench.CODES)]
         work = run.simulate(f"grid_f{f_code}", bench.sweep_lines(sweeps, run.vdd))
-        for q_code in range(bench.CODES):
-            results[(f_code, q_code)] = bench.response(work, f"grid_{q_code}")
+        sweep = [bench.response(work, f"grid_{q_code}") for q_code in range(bench.CODES)]
+        for q_code, figures in enumerate(bench.second_order(sweep, sweep[bench.Q_NOMINAL][0])):
+            results[(f_code, q_code)] = figures
     return results
 
 

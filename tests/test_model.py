@@ -239,6 +239,15 @@ def test_q_error_skips_codes_without_q_and_below_first():
         bench.q_error_pct([None] * 64, first=16)
 
 
+def test_second_order_drops_q_far_from_the_nominal_f0():
+    sweep = [(45.7e3, 13.0), (12.0e3, 0.3), (10.0e3, 0.7), (None, 4.0), (9.6e3, 2.0)]
+    kept = bench.second_order(sweep, 10.0e3)
+    assert [q for _, q in kept] == [None, 0.3, 0.7, None, 2.0]
+    assert kept[0][0] == 45.7e3
+    with pytest.raises(bench.BenchError):
+        bench.second_order(sweep, None)
+
+
 # ---------------------------------------------------------------- runs
 def test_log_checks():
     bench.check_log("deck", 0, "No. of Data Rows : 1\n")
