@@ -73,7 +73,9 @@ Table 1 lists the pins of the biquad cell.
      - buffered half supply, the reference of every output
    * - iref
      - input
-     - 100 nA, sunk by the pin from a source tied to vdd
+     - 100 nA, sunk by the pin from a source tied to vdd; the pin sits at
+       least 0.3 V below vdd at every corner (row iref_headroom), so the
+       source must work with 0.3 V across it
      - reference current of the tune bank
    * - f0 ... f5
      - input
@@ -163,11 +165,20 @@ turns a transconductor off.
    hp    = s^2 C^2 / D       notch = (s^2 C^2 + g_f^2) / D
 
 At power-up settle is held high while vdd ramps and for at least 1 ms after
-vdd is within its range, and then driven low. The wells keep the charge
-that the switches gave them, for hours when cold, and the cut-off devices
-take over as the wells warm. While settle is high the DDCCs sum through the
-switches, so vcm and the outputs are not valid. Settle may be raised again
-at any time, for example after a supply dip.
+vdd is within its range, and then driven low. While settle is high the
+switches tie every pair well to the mean of its inputs, and every leg of both
+banks is enabled, so the three TAs run at their top currents (337 nA, 337 nA
+and 900 nA) and their bias nodes charge within microseconds at any code. The
+supply draws about 83 uW at typical and 116 uW at fast_hot during the hold
+(recovery bench, read in the last 0.2 ms of the hold). When settle falls the
+wells keep the charge that the switches gave them, for hours when cold, and
+the TAs settle to the currents of the codes within about 1 ms. The cut-off
+devices take over as the wells warm. While settle is high the DDCCs sum
+through the switches, so vcm and the outputs are not valid. Settle may be
+raised again at any time, for example after a supply dip.
+
+At f0 code 0 with Q code 0 (TA3 at 0.22 nA) the filter oscillates near
+2 kHz on transistors, whatever the hold. That pair of codes is not usable.
 
 5. Performance
 ==============
@@ -449,6 +460,26 @@ back to about -30 dB there, fed by U1's well B through its 1.0 pF input
 capacitor. The rows hp_notch_peak and lp_stopband hold them and are pending.
 The band of the sensor ends at 20 kHz.
 
+5.1 f0 against temperature
+--------------------------
+
+The transconductors run in weak inversion, so g_f follows Iset over n U_T
+and f0 falls as the temperature rises with a constant reference current.
+Table 4 gives f0 and Q at the nominal codes over the temperature range.
+
+.. temperature table: begin
+
+.. temperature table: end
+
+The TA's transconductance over its bias current, from the model bench's fit
+at 100 nA, is 7.32 per volt at -40 C, 6.64 per volt at 27 C and 6.02 per volt
+at 85 C. A reference current that rises in inverse proportion, from 90.7 nA
+at -40 C through 100 nA at 27 C to 110.2 nA at 85 C (about 0.15 % per kelvin,
+half the slope of a current proportional to absolute temperature), holds f0
+at its 27 C value to the extent that C1 and C2 do not move. A current
+proportional to absolute temperature over-corrects: it would put f0 about
+14 % low at -40 C and 8 % high at 85 C.
+
 6. Curves
 =========
 
@@ -526,10 +557,10 @@ model/ddccta.va is a Verilog-A DDCCTA and model/tune_bank.va a model of the
 tune bank and of the bias, both compiled by OpenVAF for ngspice. The model
 bench fits them at each corner from block runs of the very netlist that the
 sign-off simulates, the DDCC and the TA extracted from their layout, and so
-follows every change of the cells. Table 4 lists what the model carries and
+follows every change of the cells. Table 5 lists what the model carries and
 the block run that sets it.
 
-.. list-table:: Table 4. Model parameters
+.. list-table:: Table 5. Model parameters
    :header-rows: 1
    :widths: 25 40 35
 
@@ -582,23 +613,26 @@ The model has no noise. It holds the distortion of the TA, of the op
 compliance and of the x clip, but not the forward conduction of the
 input-side junctions of the pair wells, which sets the LP distortion of the
 transistors at large inputs, so its LP THD is lower there (figure 4). The
-dynamic range of table 7 is therefore taken from the thd bench on
-transistors. Below about Q code 3 the pole of node r, which TA3 alone holds,
-falls near f0, and the response of both the model and the transistors is
-third order, with a band-pass peak near 45 kHz at f0 code 19. The Q codes
-that the specification covers (Q 0.707 to 2) lie far above that.
+dynamic range of table 8 is therefore taken from the thd bench on
+transistors. At the lowest Q codes the pole of node r, which TA3 alone
+holds, comes within a decade of f0. At f0 code 19 the model's f0 rises by
+10 % at Q code 8 (Q 0.375) and by 41 % at Q code 5, and below Q code 4 the
+response of both the model and the transistors is third order, with a
+band-pass peak near 45 kHz. The Q records leave those codes empty. The Q
+codes that the specification covers (Q 0.707 to 2, codes 16 to 47) lie well
+above them.
 
 8. Simulation conditions
 ========================
 
 Every figure is from ngspice 45 with the kit's continuous models at the
-corners of table 5. The DDCC and the TA are drawn by the layout script and
+corners of table 6. The DDCC and the TA are drawn by the layout script and
 simulated as Magic's capacitance extraction in all three places, with the
 n-well diodes of their wells added one level up from the drawn figures. The
 tune bank and the bulk bias are simulated on the schematic, with junction
 areas on every MOS and estimated wire capacitance.
 
-.. list-table:: Table 5. Corners
+.. list-table:: Table 6. Corners
    :header-rows: 1
 
    * - Corner
@@ -636,7 +670,7 @@ power-up. The recovery bench runs the whole biquad from discharged capacitors
 through a 100 us supply ramp with settle held for 1 ms.
 
 Each feedback loop is opened for the loop bench at a tie that the level above
-its leaf cell makes, as table 6 lists. The bench defines those two wrappers
+its leaf cell makes, as table 7 lists. The bench defines those two wrappers
 again with a Tian probe in each tie, so every return ratio is taken in place
 with its real loads. For the DDCC loops node a is held to vss by 1 F, which
 keeps the filter's own loop out, and lp by 1 F too, since with only a held,
@@ -644,7 +678,7 @@ lp would float on C2. For the vcm and vbg loops those holds are lowered to
 1 fF, because with a held, lp integrates every move of vcm and the supply
 current it draws comes back to the buffer through the half-supply divider.
 
-.. list-table:: Table 6. Loop break points
+.. list-table:: Table 7. Loop break points
    :header-rows: 1
 
    * - Loop
@@ -709,7 +743,7 @@ Junction bias when hot
 10. Comparison with the original
 ================================
 
-Table 7 sets this IP beside the original. The original's figures are from
+Table 8 sets this IP beside the original. The original's figures are from
 Kumngern, Khateb and Kulej, "1-V Mixed-Mode Universal Filter Using
 Differential Difference Current Conveyor Transconductance Amplifiers"
 (section 3 and Table 4). The figure of merit is the power over twice f0 times
@@ -717,7 +751,7 @@ the dynamic range.
 
 .. comparison: begin
 
-.. list-table:: Table 7. Comparison with the 1 V original
+.. list-table:: Table 8. Comparison with the 1 V original
    :header-rows: 1
    :widths: 30 35 35
 

@@ -37,7 +37,7 @@ sys.path.insert(0, str(DOC.parent / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from record import RecordError, read_record  # noqa: E402
-from results import ResultsError, replace_block  # noqa: E402
+from results import ResultsError, list_table, replace_block  # noqa: E402
 
 DATASHEET = DOC / "datasheet.rst"
 CORNERS = ("typical", "slow_cold", "fast_hot")
@@ -172,6 +172,27 @@ def draw_temperature(folder, label, output):
     finish(figure, label, output)
 
 
+def temperature_table(folder, label):
+    """The datasheet's table of f0 and Q against temperature on transistors and in the model."""
+    model = read_record(Path(folder) / "temperature.csv", ["temp_c", "f0_khz", "q"])
+    transistor = read_record(Path(folder) / "temperature_transistor.csv", ["temp_c", "f0_khz", "q"],
+                             words=["status"], blanks=["f0_khz", "q"])
+    by_temperature = dict(zip(model["temp_c"], zip(model["f0_khz"], model["q"])))
+    rows = []
+    for temperature, f0, q, status in zip(transistor["temp_c"], transistor["f0_khz"], transistor["q"],
+                                          transistor["status"]):
+        if temperature not in by_temperature:
+            raise PlotError(f"the model record has no point at {temperature:g} C")
+        model_f0, model_q = by_temperature[temperature]
+        measured = [f"{f0:.3f}", f"{q:.3f}"] if status == "solved" else [status, ""]
+        rows.append([f"{temperature:g} C", *measured, f"{model_f0:.3f}", f"{model_q:.3f}"])
+    header = ["Temperature", "f0, transistors (kHz)", "Q, transistors", "f0, model (kHz)", "Q, model"]
+    return ["", *list_table("Table 4. f0 and Q against temperature", header, rows, (16, 21, 21, 21, 21)), "",
+            *textwrap.wrap(f"Written by doc/plots.py from {label}: the resp bench on transistors (extracted "
+                           "DDCCTA) and the model bench, typical process, 1.8 V, a constant 100 nA iref, "
+                           "f0 code 19 and Q code 16.", 78, break_on_hyphens=False), ""]
+
+
 # ---------------------------------------------------------------- noise
 def draw_noise(folder, label, output):
     table = measure.read_table(Path(folder) / "noise_spectrum.txt")
@@ -192,7 +213,8 @@ PLOTS = {
     "response": (draw_response, "response.png", "the four responses of the resp bench"),
     "codes": (draw_codes, "f0_q_codes.png", "the code sweeps of the model at the three corners"),
     "thd": (draw_thd, "thd.png", "the THD sweeps of the model"),
-    "temperature": (draw_temperature, "f0_temperature.png", "the temperature sweep of the model"),
+    "temperature": (draw_temperature, "f0_temperature.png",
+                    "the temperature sweeps of the model and of the resp bench on transistors"),
     "noise": (draw_noise, "noise.png", "the LP noise spectrum of the noise bench"),
 }
 
@@ -212,6 +234,9 @@ def draw(plot, folder, label, output_folder=DOC, datasheet=DATASHEET):
     function(folder, label, Path(output_folder) / name)
     sentence = textwrap.wrap(f"Drawn by doc/plots.py from {source}, {label}.", 78, break_on_hyphens=False)
     replace_block(Path(datasheet), begin, end, ["", *sentence, ""])
+    if plot == "temperature":
+        replace_block(Path(datasheet), ".. temperature table: begin", ".. temperature table: end",
+                      temperature_table(folder, label))
 
 
 def main(arguments):

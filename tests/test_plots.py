@@ -130,9 +130,13 @@ def test_temperature_plot_with_a_transistor_point_missing(tmp_path):
     write(tmp_path / "temperature.csv", "# a test run\ntemp_c,f0_khz,q\n-40,9.8,0.70\n85,10.2,0.71\n")
     write(tmp_path / "temperature_transistor.csv",
           "# a test run\ntemp_c,f0_khz,q,status\n-40,,,no figure\n85,10.1,0.70,solved\n")
-    sheet = write(tmp_path / "sheet.rst", SHEET.format(plot="temperature"))
+    sheet = write(tmp_path / "sheet.rst", SHEET.format(plot="temperature")
+                  + "\n.. temperature table: begin\n\n.. temperature table: end\n")
     plots.draw("temperature", tmp_path, "a test run", tmp_path, sheet)
     assert (tmp_path / "f0_temperature.png").stat().st_size > 0
+    text = sheet.read_text()
+    assert "   * - -40 C\n     - no figure\n     -\n     - 9.800" in text
+    assert "   * - 85 C\n     - 10.100\n     - 0.700\n     - 10.200\n     - 0.710" in text
 
 
 def test_noise_spectrum(tmp_path):
