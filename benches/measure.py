@@ -577,6 +577,12 @@ BENCHES = {"op": bench_op_only, "resp": bench_resp, "tune": bench_tune, "qstep":
            "recovery": bench_recovery, "ddcc_gain": bench_ddcc_gain}
 
 
+def print_figures(figures):
+    """Figures as the name = value lines that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
@@ -588,8 +594,7 @@ def main(arguments):
     except MeasureError as error:
         print(f"measure {arguments[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

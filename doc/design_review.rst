@@ -318,8 +318,13 @@ test or run that covers it. No limit was eased.
      - f0 falls from 10.14 kHz at 27 C to 9.19 kHz at 85 C with a constant
        iref.
      - minor
-     - Stated in the datasheet with the PTAT alternative; no change.
-     - datasheet curve of f0 against temperature (later work).
+     - No change to the circuit. The datasheet (section 5.1) gives f0 and Q
+       at -40 C, 27 C and 85 C on transistors and in the model, and the
+       reference current that holds f0 (about 0.15 % per kelvin, half the
+       slope of a current proportional to absolute temperature, which would
+       over-correct).
+     - resp bench at typical over temperature and the model bench over
+       temperature (`make model-records`), datasheet table 4 and figure 5.
    * - P1
      - At 85 C the junctions outweigh the pseudo-resistors and x's DC
        weight falls; even linear resistors give 22 mV of x offset sigma.
@@ -501,3 +506,124 @@ The rewired summers were later withdrawn, with CC2 and the block fixtures
 back as before, because the full sign-off run of them lost 3 of the 30
 Q-mismatch operating points that the old circuit solves (design note on the
 summer wells, section 3). S1 to S5 apply to that arrangement if it returns.
+
+7. Review of the drawn DDCCTA and the repaired input network
+============================================================
+
+The landing with the drawn DDCCTA was read as a design review, with its
+clean-clone sign-off run, records of LP and BP distortion against amplitude
+and power-up transients at the cold crossings. Table 7 lists its findings
+(D1 to D7) with what was done and the test or run that covers each. No
+limit was eased.
+
+.. list-table:: Table 7. Findings on the drawn DDCCTA
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - With the 1 ms hold, f = 0, q = 16 left lp 212 mV below vcm 10 ms
+       after the release at ff, -40 C, 1.95 V (worst node 155 mV at ss),
+       because TA3's iset node and on-mirror gate, charged by 3.7 nA, had
+       not biased up when settle fell.
+     - serious
+     - While settle is high every leg of both banks is enabled (the first
+       gate of each leg switch is a NOR of its bit and settle), so every TA
+       biases up at its top current during the hold. Reviewed first
+       (section 8).
+     - project row recovery_code_ends (recovery at f = 0 and f = 63,
+       q = 16, ff and ss at -40 C and 1.95 V, within 30 mV).
+   * - D2
+     - No DC operating point at ff, -40 C, 1.95 V, while the power-up
+       transient reaches the right state there, so the small-signal figures
+       of the cold crossings were missing.
+     - serious
+     - POWERUP_FIX
+     - POWERUP_RUN
+   * - D3
+     - f0 moves from 10.94 kHz at -40 C to 9.03 kHz at 85 C with a constant
+       iref, and the datasheet said nothing of it.
+     - minor
+     - Datasheet section 5.1: f0 and Q against temperature and the
+       reference current that holds f0; row R10 corrected.
+     - resp at typical at -40 C, 27 C and 85 C and the model over
+       temperature (`make model-records`).
+   * - D4
+     - vdd less v(iref) was 246 mV at ss, -40 C, 1.6 V, and the pin had no
+       stated compliance.
+     - minor
+     - Top diode of the bank from 0.42/8 to 2/2, which leaves 0.37 V at
+       slow_cold; the pin table states 0.3 V.
+     - project row iref_headroom (bank_codes) at every corner.
+   * - D5
+     - BP at f0 reaches 1 % THD at 50 mV peak with Q 0.708, about 42 dB of
+       range against 68.5 dB for LP, and no row looks there.
+     - serious for the product, outside the specification's rows
+     - Later work (TA range or signal scaling). The BP noise is printed and
+       the BP distortion recorded, so the BP range can be stated.
+     - noise bench figure vn_bp_circuit_uvrms (q = 16 and, in noise47,
+       q = 47); doc/records/thd_bp.csv.
+   * - D6
+     - The sign-off of the drawn DDCCTA noted a transient-fallback point,
+       from ddcc_gain's warm-up solve at slow_cold.
+     - minor
+     - ddcc_gain takes its source levels from parameters and solves no
+       warm-up point.
+     - ddcc_gain in both configurations at the three corners.
+   * - D7
+     - `make` stopped after resp with Error 1 on the first missed project
+       row.
+     - minor
+     - `make` runs every bench of biquad.toml at one corner, lists the
+       missed rows at the end and fails only when a bench gives no figure.
+     - `make` on a clean clone.
+
+8. Review of the settle-driven bank legs
+========================================
+
+The fix of D1 adds a pin to the tune bank, so it was given first to a
+reviewer with no part in it. The reviewer patched a copy and ran the
+recovery bench at the four cases of D1, at f = 0 with q = 1, 3 and 7, at
+f = 19 at the three corners, under mismatch at ss, -40 C, 1.95 V, and
+bank_codes and bank_load at slow_cold and fast_hot. With the change every
+case of D1 ends within 1.0 mV to 1.6 mV of vcm (116 mV to 224 mV before),
+no y input rises more than 79 mV above its well after the release, and
+every figure taken with settle low is unchanged. Table 8 lists the faults
+found.
+
+.. list-table:: Table 8. Findings on the settle-driven bank legs
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The planted short-leg fault patch carried the leg switch lines as
+       context, which the change rewrites, so it no longer applied and the
+       sign-off's fault check would fail.
+     - serious
+     - Patch made again against the new bank.
+     - the faults of `signoff run signoff/biquad.toml`.
+   * - B2
+     - While settle is high the supply power roughly doubles, to about
+       116 uW at fast_hot, which no row or datasheet line stated.
+     - minor
+     - Stated in the datasheet (section 4); the recovery post prints
+       hold_supply_uw.
+     - recovery bench at the three corners.
+   * - B3
+     - At f = 0, q = 0 the filter oscillates near 2 kHz with node r
+       swinging 0.8 V to 1 V, with or without the change and whatever the
+       hold, so lp creeps 130 mV to 315 mV off vcm.
+     - serious
+     - Not mended. The pair of codes is stated as unusable in the
+       datasheet and stands in signoff/pending.
+     - recovery at ff, -40 C, 1.95 V, f = 0, q = 0 (reviewer's run); row
+       low_code_nodes, pending.

@@ -275,8 +275,7 @@ def main():
     except (BenchError, fit.FitError, measure.MeasureError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 
