@@ -6,7 +6,8 @@ bpthd: BP distortion at f0
 * not in the 1 kHz LP test.
 .param fcode = 19
 .param qcode = 16
-vsig vsig vsrc_dc dc 0 sin(0 75m 10k)
+.param vamp  = 75m
+vsig vsig vsrc_dc dc 0 sin(0 {vamp} 10k)
 .include fixture.sp
 .include ../cells/ddccta.spice
 .include ../cells/ddcc_wells.spice

@@ -11,8 +11,8 @@ PLOT         FOLDER holds                              writes
 response     resp.txt of a resp run                    doc/response.png
 codes        codes_typical.csv, codes_slow_cold.csv,   doc/f0_q_codes.png
              codes_fast_hot.csv
-thd          thd_lp.csv, thd_lp_transistor.csv and      doc/thd.png
-             thd_bp.csv
+thd          thd_lp.csv, thd_lp_transistor.csv,         doc/thd.png
+             thd_bp.csv and thd_bp_transistor.csv
 temperature  temperature.csv and                        doc/f0_temperature.png
              temperature_transistor.csv
 noise        noise_spectrum.txt of a noise run         doc/noise.png
@@ -130,18 +130,20 @@ def draw_thd(folder, label, output):
     lowpass = read_record(Path(folder) / "thd_lp.csv", ["amplitude_mv", "thd_pct"])
     transistor = read_record(Path(folder) / "thd_lp_transistor.csv", ["amplitude_mv", "thd_pct"])
     bandpass = read_record(Path(folder) / "thd_bp.csv", ["qcode", "amplitude_mv", "thd_pct"])
+    bandpass_transistor = read_record(Path(folder) / "thd_bp_transistor.csv", ["qcode", "amplitude_mv", "thd_pct"])
 
     figure, axis = new_figure()
     axis.loglog(positive(lowpass["amplitude_mv"], "LP amplitude"), positive(lowpass["thd_pct"], "LP THD"),
                 marker=".", label="LP, 1 kHz, model")
     axis.loglog(positive(transistor["amplitude_mv"], "LP amplitude"), positive(transistor["thd_pct"], "LP THD"),
                 marker="o", label="LP, 1 kHz, transistors")
-    for qcode in sorted(set(bandpass["qcode"])):
-        chosen = [index for index, value in enumerate(bandpass["qcode"]) if value == qcode]
-        amplitude = [bandpass["amplitude_mv"][index] for index in chosen]
-        thd = [bandpass["thd_pct"][index] for index in chosen]
-        axis.loglog(positive(amplitude, "BP amplitude"), positive(thd, "BP THD"), marker=".",
-                    label=f"BP at f0, Q code {qcode:g}, model")
+    for record, kind, marker in ((bandpass, "model", "."), (bandpass_transistor, "transistors", "o")):
+        for qcode in sorted(set(record["qcode"])):
+            chosen = [index for index, value in enumerate(record["qcode"]) if value == qcode]
+            amplitude = [record["amplitude_mv"][index] for index in chosen]
+            thd = [record["thd_pct"][index] for index in chosen]
+            axis.loglog(positive(amplitude, "BP amplitude"), positive(thd, "BP THD"), marker=marker,
+                        label=f"BP at f0, Q code {qcode:g}, {kind}")
     axis.axhline(1.0, color="k", linestyle="--", linewidth=0.8, label="1 %")
     axis.set_xlabel("input amplitude (mV peak)")
     axis.set_ylabel("THD (%)")

@@ -6,12 +6,12 @@
 
     python3 model/records.py FOLDER RUN_NAME
 
-FOLDER holds five signoff runs that `make model-records` makes:
+FOLDER holds six signoff runs that `make model-records` makes:
 corners/ (the model bench at the three corners), temperature/ (the model
 bench at typical over the temperature range), resp-temperature/ (the resp
 bench on transistors at typical at -40 C, 27 C and 85 C), noise/ (the noise
-bench at typical) and thd/ (the thd bench on transistors at typical over
-its input amplitude vamp). Each model run folder keeps its fitted model, compiled OSDI files
+bench at typical), thd/ and bpthd/ (the thd and bpthd benches on
+transistors at typical over their input amplitude vamp). Each model run folder keeps its fitted model, compiled OSDI files
 and corner header, so the records here simulate the very model that the run
 fitted. RUN_NAME names the runs in every record's first line.
 
@@ -174,16 +174,19 @@ def amplitude_at(amplitudes, thd, level):
     return None
 
 
+def amplitude_runs(folder, bench):
+    """(amplitude in mV, run folder) of a bench's runs over vamp at typical, in rising amplitude."""
+    runs = sorted((1e3 * float(run.name.rpartition("_")[2]), run)
+                  for run in Path(folder).glob(f"spec/{bench}/typical_vamp_*"))
+    if len(runs) < 2:
+        raise RecordError(f"{folder}: fewer than two {bench} runs over vamp")
+    return runs
+
+
 def transistor_thd(folder):
     """(amplitudes in mV, THD in percent) of the thd runs, one a vamp, in rising amplitude."""
-    points = []
-    for run in Path(folder).glob("spec/thd/typical_vamp_*"):
-        amplitude = 1e3 * float(run.name.rpartition("_")[2])
-        points.append((amplitude, measure.bench_thd(run)["thd_pct"]))
-    if len(points) < 2:
-        raise RecordError(f"{folder}: fewer than two thd runs over vamp")
-    points.sort()
-    return [point[0] for point in points], [point[1] for point in points]
+    runs = amplitude_runs(folder, "thd")
+    return [amplitude for amplitude, _ in runs], [measure.bench_thd(run)["thd_pct"] for _, run in runs]
 
 
 def dynamic_range_db(amplitude_peak, noise_rms):
@@ -232,6 +235,15 @@ def main(arguments):
             bp_rows += [[str(q_code), str(a), number(t, 4)] for a, t in zip(BP_AMPLITUDES_MV, thd)]
         write_record("thd_bp.csv", "qcode,amplitude_mv,thd_pct", bp_rows,
                      f"{source}; model at typical, BP at the model's f0 of each Q code, f0 code 19, peak input")
+        bp_rows, bp_points = [], []
+        for amplitude, run in amplitude_runs(folder / "bpthd", "bpthd"):
+            figures = measure.bench_bpthd(run)
+            bp_rows += [[str(q_code), f"{amplitude:g}", number(figures[f"bp_thd_q{q_code}_pct"], 4)]
+                        for q_code in BP_Q_CODES]
+            bp_points.append((amplitude, figures["bp_thd_q16_pct"], figures["bp_amplitude_q16_mv"]))
+        write_record("thd_bp_transistor.csv", "qcode,amplitude_mv,thd_pct", sorted(bp_rows, key=lambda row: int(row[0])),
+                     f"{source}; bpthd bench on transistors (extracted DDCCTA) at typical, BP at 10 kHz, "
+                     "f0 code 19, peak input")
 
         # temperature
         rows = []
@@ -265,7 +277,8 @@ def main(arguments):
                      f"{source}; thd bench on transistors (extracted DDCCTA) at typical, LP at 1 kHz, "
                      "f0 code 19, Q code 16, peak input")
         noise_run = folder / "noise" / "spec" / "noise" / "typical"
-        noise = measure.bench_noise(noise_run, temperature_c=deck_number(noise_run / "run.sp", TEMPERATURE))["vn_uvrms"]
+        noise_figures = measure.bench_noise(noise_run, temperature_c=deck_number(noise_run / "run.sp", TEMPERATURE))
+        noise = noise_figures["vn_uvrms"]
         amplitude = amplitude_at(amplitudes, thd, THD_LIMIT_PCT)
         if amplitude is None:
             raise RecordError(f"the transistor LP THD does not reach {THD_LIMIT_PCT} % between "
@@ -273,11 +286,20 @@ def main(arguments):
         model_amplitude = amplitude_at(LP_AMPLITUDES_MV, lp_thd, THD_LIMIT_PCT)
         model_text = ("the model reaches it at {:.0f} mV".format(model_amplitude) if model_amplitude
                       else f"the model stays below it up to {LP_AMPLITUDES_MV[-1]} mV")
-        write_record("dynamic_range.csv", "amplitude_1pct_mv,noise_uvrms,dr_db",
+        # BP at f0 from its output amplitude where the q = 16 THD reaches 1 %
+        bp_output = amplitude_at([point[2] for point in bp_points], [point[1] for point in bp_points], THD_LIMIT_PCT)
+        bp_input = amplitude_at([point[0] for point in bp_points], [point[1] for point in bp_points], THD_LIMIT_PCT)
+        if bp_output is None or bp_input is None:
+            raise RecordError(f"the transistor BP THD at Q code 16 does not reach {THD_LIMIT_PCT} % over the runs")
+        write_record("dynamic_range.csv",
+                     "amplitude_1pct_mv,noise_uvrms,dr_db,bp_amplitude_1pct_mv,bp_output_1pct_mv,bp_noise_uvrms,bp_dr_db",
                      [[number(amplitude, 4), number(noise, 4),
-                       number(dynamic_range_db(1e-3 * amplitude, 1e-6 * noise), 4)]],
+                       number(dynamic_range_db(1e-3 * amplitude, 1e-6 * noise), 4),
+                       number(bp_input, 4), number(bp_output, 4), number(noise_figures["vn_bp_circuit_uvrms"], 4),
+                       number(dynamic_range_db(1e-3 * bp_output, 1e-6 * noise_figures["vn_bp_circuit_uvrms"]), 4)]],
                      f"{source}; LP input for 1 % THD at 1 kHz from the thd bench on transistors ({model_text}), "
-                     "LP noise from the noise bench on transistors, both at typical")
+                     "LP noise from the noise bench on transistors; BP at 10 kHz, Q code 16, from the bpthd bench, "
+                     "its range from the BP output at 1 % THD over the BP circuit noise; all at typical")
     except (RecordError, bench.BenchError, measure.MeasureError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

@@ -93,6 +93,7 @@ def test_code_sweeps_garbled(tmp_path, text, message):
 def test_thd_plot_and_sentence(tmp_path):
     write(tmp_path / "thd_lp.csv", THD_LP)
     write(tmp_path / "thd_lp_transistor.csv", THD_LP.replace("0.4", "0.6"))
+    write(tmp_path / "thd_bp_transistor.csv", "# a test run\nqcode,amplitude_mv,thd_pct\n16,25,0.5\n16,50,1.1\n")
     write(tmp_path / "thd_bp.csv", "# a test run\nqcode,amplitude_mv,thd_pct\n16,10,0.02\n16,100,0.9\n47,10,0.05\n47,100,2\n")
     sheet = write(tmp_path / "sheet.rst", SHEET.format(plot="thd"))
     plots.draw("thd", tmp_path, "a test run", tmp_path, sheet)
@@ -112,6 +113,7 @@ def test_blank_cell_only_where_allowed(tmp_path):
 def test_log_axis_refuses_zero(tmp_path):
     write(tmp_path / "thd_lp.csv", THD_LP.replace("10,0.01", "10,0"))
     write(tmp_path / "thd_lp_transistor.csv", THD_LP)
+    write(tmp_path / "thd_bp_transistor.csv", "# a test run\nqcode,amplitude_mv,thd_pct\n16,25,0.5\n16,50,1.1\n")
     write(tmp_path / "thd_bp.csv", "# a test run\nqcode,amplitude_mv,thd_pct\n16,10,0.02\n")
     sheet = write(tmp_path / "sheet.rst", SHEET.format(plot="thd"))
     with pytest.raises(PlotError, match="at or below zero"):
