@@ -195,14 +195,15 @@ def test_original_figure_of_merit():
 
 def test_comparison_with_a_record(run, tmp_path):
     record = write_record(tmp_path / "dynamic_range.csv",
-                          "# a test run\namplitude_1pct_mv,noise_uvrms,dr_db\n300.0,198.3,60.0\n")
+                          "# a test run\namplitude_1pct_mv,noise_uvrms,dr_db,bp_amplitude_1pct_mv,bp_output_1pct_mv,bp_noise_uvrms,bp_dr_db\n300.0,198.3,60.0,50.0,36.0,194.0,42.4\n")
     table, measured = comparison(run, record)
     assert table["Power at f0 of 10 kHz"] == ["374 uW", "52.5 uW"]
     assert table["LP output noise"][1] == "198.3 uVrms (10 Hz to 20 kHz)"
     assert table["f0 tuning"][1] == "0.534 kHz to 29.7 kHz (f0 code 0 to 63)"
     assert table["Dynamic range (voltage mode)"] == ["57.7 dB", "60.0 dB"]
     assert table["FOM = P / (2 f0 DR)"] == ["24.4 pJ", "2.64 pJ"]
-    assert measured == (300.0, 60.0, "a test run")
+    assert table["BP range at f0, Q 0.708"] == ["not given", "42.4 dB (50 mV peak in for 1 % THD)"]
+    assert measured == (300.0, 60.0, "a test run", 50.0, 42.4)
 
 
 def test_comparison_without_a_record(run, tmp_path):
@@ -218,17 +219,17 @@ def test_comparison_without_a_figure(run, tmp_path):
     replace_row(run, "power", [])
     edit(run, "table.md", "| 52.489 | uW | typical | 52.489 | 52.489 | met on the schematic |",
          "|  | uW |  |  |  | not measured |")
-    record = write_record(tmp_path / "dynamic_range.csv", "# a test run\namplitude_1pct_mv,noise_uvrms,dr_db\n300,198,60\n")
+    record = write_record(tmp_path / "dynamic_range.csv", "# a test run\namplitude_1pct_mv,noise_uvrms,dr_db,bp_amplitude_1pct_mv,bp_output_1pct_mv,bp_noise_uvrms,bp_dr_db\n300,198,60,50,36,194,42\n")
     table, _ = comparison(run, record)
     assert table["Power at f0 of 10 kHz"][1] == "no figure"
     assert table["FOM = P / (2 f0 DR)"][1] == "no figure"
 
 
 @pytest.mark.parametrize("text", [
-    "amplitude_1pct_mv,noise_uvrms,dr_db\n300,198,60\n",
-    "# a test run\namplitude_1pct_mv,dr_db\n300,60\n",
-    "# a test run\namplitude_1pct_mv,noise_uvrms,dr_db\n300,198,sixty\n",
-    "# a test run\namplitude_1pct_mv,noise_uvrms,dr_db\n300,198,60\n310,198,61\n",
+    "amplitude_1pct_mv,noise_uvrms,dr_db,bp_amplitude_1pct_mv,bp_output_1pct_mv,bp_noise_uvrms,bp_dr_db\n300,198,60,50,36,194,42\n",
+    "# a test run\namplitude_1pct_mv,noise_uvrms,dr_db\n300,198,60\n",
+    "# a test run\namplitude_1pct_mv,noise_uvrms,dr_db,bp_amplitude_1pct_mv,bp_output_1pct_mv,bp_noise_uvrms,bp_dr_db\n300,198,sixty,50,36,194,42\n",
+    "# a test run\namplitude_1pct_mv,noise_uvrms,dr_db,bp_amplitude_1pct_mv,bp_output_1pct_mv,bp_noise_uvrms,bp_dr_db\n300,198,60,50,36,194,42\n310,198,61,50,36,194,42\n",
 ])
 def test_garbled_record(run, tmp_path, text):
     record = write_record(tmp_path / "dynamic_range.csv", text)
