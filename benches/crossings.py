@@ -63,6 +63,25 @@ ANALYSES = ("ac", "noise", "tran", "op", "dc")
 # judges it; the table shows its figure.
 SAMPLED = {"qmatch": "q", "lowcode": "node_offset_mv"}
 
+# Power-up starts: biquad decks solved from their power-up state by
+# benches/powerup.py, a command bench of a configuration written under
+# POWERUP_OUT. resp, power, qmatch (without mismatch), tune and qstep run at
+# the cold crossings where plain decks lost their point, noise and thd at
+# every crossing.
+POWERUP_OUT        = Path("build/crossings-powerup")
+POWERUP_CONFIG     = POWERUP_OUT / "powerup.toml"
+POWERUP_ORDER      = ["resp", "power", "qmatch", "tune", "qstep", "noise", "thd"]
+POWERUP_COLD       = ("ff_cold_high", "ss_cold_high", "tt_cold")
+POWERUP_EVERYWHERE = ("noise", "thd")
+POWERUP_CELLS      = '["ddcc", "ta", "tune_bank", "bulk_bias"]'
+POWERUP_FIGURES = {"resp":   ("f0_khz", "q", "lp_gain_db"),
+                   "power":  ("p_uw",),
+                   "qmatch": ("q",),
+                   "tune":   ("f0_min_khz", "f0_max_khz"),
+                   "qstep":  ("f0_shift_pct",),
+                   "noise":  ("vn_uvrms",),
+                   "thd":    ("thd_pct", "lp_gain_db", "f0_khz")}
+
 
 def passive_config():
     lines = [f'include = "{CONFIG}"', ""]
@@ -144,34 +163,69 @@ def op_config():
     return "\n".join(lines)
 
 
-def mode(op):
-    """Run folder and bench order of the whole runs or of the operating-point runs."""
-    return (OP_OUT, OP_ORDER) if op else (OUT, ORDER)
+def powerup_name(bench):
+    return f"powerup_{bench}"
 
 
-def command(bench, crossing, op=False):
+def powerup_config():
+    """Command benches of every power-up start that the configuration lacks."""
+    present = {entry["name"] for entry in tomllib.loads((ROOT / CONFIG).read_text()).get("bench", [])}
+    lines = [passive_config(), ""]
+    for bench in POWERUP_ORDER:
+        if powerup_name(bench) in present:
+            continue
+        lines += ["[[bench]]",
+                  f'name    = "{powerup_name(bench)}"',
+                  f'command = "python3 benches/powerup.py {bench}"',
+                  f"cell    = {POWERUP_CELLS}",
+                  ""]
+    return "\n".join(lines)
+
+
+def planned(bench, crossing, kind):
+    """True if a run of the mode is made at the crossing."""
+    if kind != "powerup":
+        return True
+    return bench in POWERUP_EVERYWHERE or crossing in POWERUP_COLD
+
+
+def mode(kind):
+    """Run folder and bench order of the whole runs, the operating-point runs or the power-up starts."""
+    return {"whole": (OUT, ORDER), "op": (OP_OUT, OP_ORDER), "powerup": (POWERUP_OUT, POWERUP_ORDER)}[kind]
+
+
+def kind_of(arguments):
+    if arguments.op and arguments.powerup:
+        sys.exit("crossings: --op and --powerup exclude each other")
+    return "op" if arguments.op else "powerup" if arguments.powerup else "whole"
+
+
+def command(bench, crossing, kind="whole"):
     corner, _, temp, vdd, passives = CROSSINGS[crossing]
-    out = mode(op)[0] / crossing / bench
+    out = mode(kind)[0] / crossing / bench
+    op = kind == "op"
     name = f"op_{bench}" if op and bench in OP_BIQUAD else bench
     arguments = ["signoff", "sim"]
     if op:
         arguments += [str(OP_CONFIG), name, "--corner", corner]
+    elif kind == "powerup":
+        arguments += [str(POWERUP_CONFIG), powerup_name(bench), "--corner", corner]
     elif passives is None:
         arguments += [CONFIG, name, "--corner", corner]
     else:
         arguments += [str(PASSIVE_CONFIG), name, "--corner", corner]
     if passives is None:
         arguments += ["--at", f"temp={temp}", "--at", f"vdd={vdd}"]
-    if bench in SAMPLED and not op:
+    if bench in SAMPLED and kind == "whole":
         arguments += ["--samples", "0"]
     arguments += ["-j", "1", "--out", str(out)]
     return arguments
 
 
 # ---------------------------------------------------------------- running
-def run_one(bench, crossing, commit="", op=False):
-    arguments = command(bench, crossing, op)
-    log = mode(op)[0] / crossing / f"{bench}.log"
+def run_one(bench, crossing, commit="", kind="whole"):
+    arguments = command(bench, crossing, kind)
+    log = mode(kind)[0] / crossing / f"{bench}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
     with open(log, "w") as stream:
@@ -201,12 +255,16 @@ def run(arguments):
     os.chdir(ROOT)
     OUT.mkdir(parents=True, exist_ok=True)
     PASSIVE_CONFIG.write_text(passive_config())
-    out, order = mode(arguments.op)
-    if arguments.op:
+    kind = kind_of(arguments)
+    out, order = mode(kind)
+    if kind == "op":
         OP_OUT.mkdir(parents=True, exist_ok=True)
         for bench in OP_BIQUAD:
             (OP_OUT / f"{bench}.sp").write_text(op_deck(bench))
         OP_CONFIG.write_text(op_config())
+    elif kind == "powerup":
+        POWERUP_OUT.mkdir(parents=True, exist_ok=True)
+        POWERUP_CONFIG.write_text(powerup_config())
     benches = arguments.benches.split(",") if arguments.benches else order
     crossings = arguments.crossings.split(",") if arguments.crossings else list(CROSSINGS)
     if not 1 <= arguments.jobs <= 4:
@@ -223,9 +281,9 @@ def run(arguments):
         record.write(f"{time.strftime('%Y-%m-%d %H:%M:%S')} commit {commit}: {','.join(benches)} at {','.join(crossings)}\n")
 
     jobs = [(bench, crossing) for bench in order if bench in benches for crossing in crossings
-            if not (arguments.resume and finished(bench, crossing, out))]
+            if planned(bench, crossing, kind) and not (arguments.resume and finished(bench, crossing, out))]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        codes = list(pool.map(lambda job: run_one(*job, commit, arguments.op), jobs))
+        codes = list(pool.map(lambda job: run_one(*job, commit, kind), jobs))
     failed = sum(1 for code in codes if code != 0)
     print(f"crossings: {len(jobs)} runs, {failed} exited non-zero")
     return 1 if failed else 0
@@ -278,7 +336,11 @@ def binds(where, crossing):
     if "vdd" in where and vdd not in where["vdd"]:
         return False
     if "corners" in where:
-        return passives is None and (process, temp, vdd) in where["corners"].values()
+        # temp and vdd of the row's at move its corners there
+        return passives is None and any(
+            corner is not None and corner[0] == process
+            and ("temp" in where or corner[1] == temp) and ("vdd" in where or corner[2] == vdd)
+            for corner in where["corners"].values())
     return True
 
 
@@ -395,14 +457,32 @@ def op_cell(result):
     return f"solved, {max(offsets):.0f} mV" if len(offsets) == 1 else f"{len(offsets)} solved, {max(offsets):.0f} mV"
 
 
-def entry(results, bound, crossing, bench, op):
-    if op and bench in OP_BIQUAD:
+def powerup_cell(result, bound, crossing, bench):
+    """Table entry of one power-up start: its verdict, and f0 or the noise where the bench gives them."""
+    text = cell(result, bound, crossing)
+    if result is None or result["status"] not in ("met", "ran"):
+        return text
+    shown = [f"{name} = {result['figures'][name]}" for name in POWERUP_FIGURES.get(bench, ())
+             if name in result["figures"]]
+    return ", ".join([text.replace("ran, no row", "ran")] + shown)
+
+
+def entry(results, bound, crossing, bench, kind):
+    if kind == "op" and bench in OP_BIQUAD:
         return op_cell(results[crossing, bench])
+    if kind == "powerup":
+        if not planned(bench, crossing, kind):
+            return "not planned"
+        return powerup_cell(results[crossing, bench], bound, crossing, bench)
     return cell(results[crossing, bench], bound, crossing, bench)
 
 
-def list_table(results, bound, order=ORDER, op=False):
-    title = "Operating points at the crossings" if op else "Benches at the crossings"
+TITLES = {"whole": "Benches at the crossings", "op": "Operating points at the crossings",
+          "powerup": "Benches from the power-up state at the crossings"}
+
+
+def list_table(results, bound, order=ORDER, kind="whole"):
+    title = TITLES[kind]
     lines = [f".. list-table:: Table 2. {title}",
              "   :header-rows: 1",
              "   :stub-columns: 1",
@@ -411,24 +491,26 @@ def list_table(results, bound, order=ORDER, op=False):
     lines += [f"     - {bench}" for bench in order]
     for crossing in CROSSINGS:
         lines.append(f"   * - {crossing}")
-        lines += [f"     - {entry(results, bound, crossing, bench, op)}" for bench in order]
+        lines += [f"     - {entry(results, bound, crossing, bench, kind)}" for bench in order]
     return "\n".join(lines)
 
 
 def table(arguments):
-    out, order = mode(arguments.op)
+    kind = kind_of(arguments)
+    out, order = mode(kind)
     out = Path(arguments.out) if arguments.out else ROOT / out
     results, cpu = gather(out, arguments.partial, order)
     bound = bound_rows()
     if arguments.rst:
-        print(list_table(results, bound, order, arguments.op))
+        print(list_table(results, bound, order, kind))
         return 0
     for crossing in CROSSINGS:
         print(f"{crossing}:")
         for bench in order:
-            print(f"  {bench:11s} {entry(results, bound, crossing, bench, arguments.op)}")
-    made = sum(1 for result in results.values() if result is not None)
-    print(f"{made} of {len(results)} runs made, total CPU time {cpu / 60:.1f} min")
+            print(f"  {bench:11s} {entry(results, bound, crossing, bench, kind)}")
+    planned_runs = [key for key in results if planned(key[1], key[0], kind)]
+    made = sum(1 for key in planned_runs if results[key] is not None)
+    print(f"{made} of {len(planned_runs)} runs made, total CPU time {cpu / 60:.1f} min")
     return 0
 
 
@@ -441,9 +523,11 @@ def main(argv):
     runner.add_argument("--crossings")
     runner.add_argument("--resume", action="store_true", help="skip runs that have finished")
     runner.add_argument("--op", action="store_true", help="operating points of the biquad decks, block benches whole")
+    runner.add_argument("--powerup", action="store_true", help="biquad decks solved from the power-up state")
     reader = commands.add_parser("table")
     reader.add_argument("--out")
     reader.add_argument("--op", action="store_true", help="read the operating-point runs")
+    reader.add_argument("--powerup", action="store_true", help="read the power-up starts")
     reader.add_argument("--rst", action="store_true", help="print the table as an RST list-table")
     reader.add_argument("--partial", action="store_true", help="show runs still going as not run")
     arguments = parser.parse_args(argv)
