@@ -11,10 +11,10 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CONFIG  := signoff/biquad.toml
 CONFIGS := signoff/biquad.toml signoff/ddccta.toml
-BENCHES := resp tune qstep thd noise power well loop
+BIQUAD_BENCHES := $(shell python3 -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 CORNER  ?= typical
 
-.PHONY: all deps layout test check typical crossings crossings-op settle-mismatch noise-cases model-records pending clean
+.PHONY: all deps layout test check typical crossings crossings-op crossings-powerup settle-mismatch noise-cases model-records pending clean
 
 all: typical
 
@@ -31,8 +31,22 @@ layout:
 	$(LAYOUT_PYTHON) layout/ddccta.py
 
 # ------------------------------------------------------------ typical figures
-typical: deps
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+# Every bench of the biquad sign-off at one corner, mismatch samples
+# included. signoff sim exits non-zero when a row misses, so its status is
+# not taken; the target lists the missed rows at the end and fails only when
+# a bench gave no figure at all.
+TYPICAL_LOG := build/typical-$(CORNER).log
+JOBS        ?= 4
+
+typical: deps layout
+	@mkdir -p build
+	@signoff sim $(CONFIG) $(BIQUAD_BENCHES) --corner $(CORNER) -j $(JOBS) --out build/typical-$(CORNER) \
+		| tee $(TYPICAL_LOG); \
+	echo; echo "rows missed at $(CORNER):"; \
+	grep "^row .*, missed" $(TYPICAL_LOG) || echo "  none"; \
+	if grep -q "gave no value\|exited with" $(TYPICAL_LOG); then \
+		echo; echo "benches that gave no figure:"; grep "gave no value\|exited with" $(TYPICAL_LOG); exit 1; \
+	fi
 
 # ------------------------------------------------------------ crossings
 # Every run is recorded under build/crossings, and a run that fails does not
@@ -47,6 +61,14 @@ crossings: deps
 crossings-op: deps
 	@$(PYTHON) benches/crossings.py run --op --jobs 4; status=$$?; \
 	$(PYTHON) benches/crossings.py table --op | tee build/crossings-op/table.txt; \
+	exit $$status
+
+# The biquad decks solved from the power-up state (benches/powerup.py) at
+# the cold crossings, and noise and thd at every crossing, under
+# build/crossings-powerup.
+crossings-powerup: deps
+	@$(PYTHON) benches/crossings.py run --powerup --jobs 4; status=$$?; \
+	$(PYTHON) benches/crossings.py table --powerup | tee build/crossings-powerup/table.txt; \
 	exit $$status
 
 # ------------------------------------------------------------ settle mismatch
@@ -75,8 +97,8 @@ noise-cases: deps
 
 # ------------------------------------------------------------ model records
 # The model bench at the three corners and over temperature, the resp bench
-# over temperature, the noise bench and the thd bench over its amplitude at
-# typical, then the long records
+# over temperature, the noise bench, and the thd and bpthd benches over their
+# amplitude at typical, then the long records
 # through each run's fitted model: the f0 by Q grid, THD against amplitude,
 # f0 against temperature and the dynamic range, written to doc/records with
 # their plots, naming the run as RECORDS_RUN. signoff sim exits non-zero
@@ -86,6 +108,7 @@ RECORDS_OUT  := build/records
 RECORDS_RUN  ?= make model-records at commit $(shell git rev-parse --short HEAD)
 RECORDS_TEMP := -40,-10,27,55,85
 RECORDS_VAMP := 0.2,0.4,0.6,0.7,0.8,0.9
+RECORDS_BP_VAMP := 0.025,0.05,0.075,0.1,0.15
 
 model-records: deps layout
 	-signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot --out $(RECORDS_OUT)/corners -j 3
@@ -93,6 +116,7 @@ model-records: deps layout
 	-signoff sim $(CONFIG) resp --corner typical --at temp=-40,27,85 --out $(RECORDS_OUT)/resp-temperature -j 3
 	-signoff sim $(CONFIG) noise --corner typical --out $(RECORDS_OUT)/noise -j 1
 	-signoff sim $(CONFIG) thd --corner typical --at vamp=$(RECORDS_VAMP) --out $(RECORDS_OUT)/thd -j 3
+	-signoff sim $(CONFIG) bpthd --corner typical --at vamp=$(RECORDS_BP_VAMP) --out $(RECORDS_OUT)/bpthd -j 3
 	$(PYTHON) model/records.py $(RECORDS_OUT) "$(RECORDS_RUN)"
 	$(PYTHON) doc/plots.py codes doc/records "$(RECORDS_RUN)"
 	$(PYTHON) doc/plots.py thd doc/records "$(RECORDS_RUN)"

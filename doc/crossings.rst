@@ -499,6 +499,48 @@ The worst filter node was within 12 mV of vcm at 85 C and 27 C, and within
 The block benches (ddcc_gain, ta_block, bias_block, bank_codes) solve at
 every crossing.
 
+2.4 Decks started from the power-up state
+-----------------------------------------
+
+``benches/crossings.py run --powerup`` (``make crossings-powerup``) runs
+each deck through the power-up command bench: the recovery power-up at the
+deck's codes, then, for a deck with a DC solve, a 3000 s transient that lets
+the released wells drain to the point that the junction gmin sets, and the
+committed deck from there by nodesets, or by .ic for a deck of transients
+alone (design note "Biquad decks started from the power-up state"). It ran
+resp, power, qmatch without mismatch, tune and qstep at the three cold
+crossings at the high supply and at tt_cold, and noise and thd at every
+crossing: 39 runs on commit 26782db, 74.4 CPU minutes. Table 8 lists what
+has a point and what has none.
+
+.. list-table:: Table 8. Decks started from the power-up state
+   :header-rows: 1
+
+   * - Crossing
+     - With a point
+     - No point
+   * - ff_cold_high
+     - power (57.6 uW), qmatch (Q 1.961), thd (LP gain -0.082 dB, f0 of
+       the tones 12.01 kHz)
+     - resp, tune (both codes), qstep, noise: the DC solve from the drained
+       point falls back
+   * - ss_cold_high
+     - resp (f0 10.025 kHz, Q 0.697), power, qmatch (Q 1.950), tune (0.561
+       kHz and 29.34 kHz), qstep (3.26 %), thd
+     - noise (the Sparse solve of the noise analysis)
+   * - tt_cold
+     - resp (f0 10.934 kHz, Q 0.696), power, qmatch (Q 1.955), tune (0.613
+       kHz and 31.96 kHz), qstep (3.18 %), thd
+     - noise (the Sparse solve of the noise analysis)
+   * - the nine other crossings
+     - noise (176.8 uVrms to 270.4 uVrms) and thd (0.009 % to 0.021 %, LP
+       gain -0.067 dB to -0.083 dB) at every one
+     -
+
+The sign-off holds the power-up start at ff, -40 C, 1.95 V in the project
+row powerup_lp_gain (the thd deck from the power-up state, with f0 of the
+tones printed beside it).
+
 3. Misses
 =========
 
@@ -534,10 +576,11 @@ The released point exists at f = 19 and f = 0 (q = 16). A solve with the
 settle pin held converges, and the released solve converges too when every
 node voltage of the held solve is given to it as a nodeset. The wells then
 sit 140 mV below vcm, and resp and power on that point pass the measurement
-code. The benches have no way yet to carry node voltages from one solve into
-the next, so they still fall back. At f = 63 the solve with the settle pin
-held falls back as well. The design note "Biquad at -40 C: no operating
-point at some crossings and codes" gives the runs.
+code. The plain benches cannot carry node voltages from one solve into the
+next, so they still fall back. At f = 63 the solve with the settle pin held
+falls back as well. The design note "Biquad at -40 C: no operating point at
+some crossings and codes" gives the runs. A command bench now starts a deck
+from the power-up state, with two or three ngspice runs (section 2.4).
 
 3.2 x offset of the wells at -40 C
 ----------------------------------

@@ -542,8 +542,16 @@ limit was eased.
        transient reaches the right state there, so the small-signal figures
        of the cold crossings were missing.
      - serious
-     - POWERUP_FIX
-     - POWERUP_RUN
+     - A command bench (benches/powerup.py) runs a deck from the power-up
+       state: the recovery power-up at the deck's codes, then for a DC
+       solve a 3000 s transient that lets the wells drain to the point
+       that the junction gmin sets, given as nodesets, and for a deck of
+       transients the power-up state as .ic. thd and power have a point at
+       every crossing. resp, tune, qstep and noise still have none at
+       ff, -40 C, 1.95 V, and noise none at ss, -40 C, 1.95 V and tt, -40 C
+       (its Sparse solve); they stay open (crossings_cold).
+     - project row powerup_lp_gain (fast_hot at -40 C); `make
+       crossings-powerup` (the crossings document, section 2.4).
    * - D3
      - f0 moves from 10.94 kHz at -40 C to 9.03 kHz at 85 C with a constant
        iref, and the datasheet said nothing of it.

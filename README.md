@@ -90,14 +90,16 @@ The project needs these tools on the PATH, all present on the machine it was bui
 Two commands do everything on a fresh machine:
 
 ```
-make          # Python environment, then every biquad bench at typical with its figures
+make          # Python environment, then every bench of biquad.toml at typical, its figures and the missed rows
 make check    # pytest, the layout, signoff run on biquad.toml and ddccta.toml, then the open list
 make crossings  # every biquad and block bench at the crossings of the ranges (long, outside CI)
+make crossings-powerup  # biquad decks solved from their power-up state at the crossings (outside CI)
 make settle-mismatch  # the power-up and settle release over 30 mismatch samples (outside CI)
 make noise-cases      # noise at fast_hot on the schematic and extracted DDCCTA, as test cases
+make model-records    # the model's f0 by Q grid, THD, temperature and dynamic-range records (outside CI)
 ```
 
-`make check` is the test command, and `.ci/run` calls it on a clean clone. It draws the layout (`make layout`, with the EDA Python in $PYTHON_EXE), then runs signoff on biquad.toml and ddccta.toml. It fails on SIGNOFF FAIL or ERROR of either and passes on PASS or OPEN. `make CORNER=slow_cold` runs the typical set at another corner. `make crossings` runs every bench once at the crossings of process, supply and temperature that the specification's ranges allow, outside CI, and takes hours on four cores; doc/crossings.rst gives the results. `make crossings-op` solves only the operating points of every biquad deck there, with the block benches whole, in about three CPU-hours. `make settle-mismatch` runs the recovery bench at slow_cold over 30 fixed-seed mismatch samples, about 25 CPU-minutes, and rewrites Table 1 of "plume-biquad: power-up and settle release, mismatch"; the sign-off runs the first three of them.
+`make check` is the test command, and `.ci/run` calls it on a clean clone. It draws the layout (`make layout`, with the EDA Python in $PYTHON_EXE), then runs signoff on biquad.toml and ddccta.toml. It fails on SIGNOFF FAIL or ERROR of either and passes on PASS or OPEN. `make` runs every bench of signoff/biquad.toml at typical (mismatch samples included, about 20 minutes on four cores), prints every figure and ends with the rows that miss; it fails only when a bench gives no figure. `make CORNER=slow_cold` runs the same set at another corner. `make crossings` runs every bench once at the crossings of process, supply and temperature that the specification's ranges allow, outside CI, and takes hours on four cores; doc/crossings.rst gives the results. `make crossings-op` solves only the operating points of every biquad deck there, with the block benches whole, in about three CPU-hours. `make settle-mismatch` runs the recovery bench at slow_cold over 30 fixed-seed mismatch samples, about 25 CPU-minutes, and rewrites Table 1 of "plume-biquad: power-up and settle release, mismatch"; the sign-off runs the first three of them. `make model-records` runs the model bench at the three corners and over temperature, and the resp, noise and thd benches on transistors at typical, then writes the records of doc/records and the datasheet's curves through the fitted model, in about 12 minutes on three cores (the run of commit 80b1792).
 
 ## Layout of the repository
 
@@ -105,11 +107,12 @@ make noise-cases      # noise at fast_hot on the schematic and extracted DDCCTA,
 |---|---|
 | cells/ | one block a file: ddcc, ta, tune_bank, bulk_bias (leaf cells), ddccta, ddcc_wells, bias_loops and biquad (levels above) |
 | benches/ | ngspice decks of every row, the block benches, and measure.py, which turns their tables into figures |
+| model/ | ddccta.va and tune_bank.va (Verilog-A for OpenVAF), the characterisation decks, fit.py, bench.py (the model bench) and records.py (the long records) |
 | signoff/ | biquad.limits.toml and ddccta.limits.toml (copies of the locked rows), biquad.toml (benches and project rows), ddccta.toml (DRC, LVS and extraction of the drawn cells), pending (open items) |
 | layout/ | ddccta.py, which draws the DDCC and the TA on the kit's layers (klayout.db), and plot.py, which makes doc/ddccta_layout.png |
 | tests/ | pytest of measure.py, cases/ (inputs written here), faults/ (planted faults) |
-| doc/ | datasheet, design review, design notes, crossings and settle-mismatch results, plots |
+| doc/ | datasheet, design review, design notes, crossings and settle-mismatch results, records/ (the model's records), plots |
 
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its reason. Among them are the DDCC x offset under mismatch (out of reach with this input network), the DDCC tracking with x swinging 0.3 V when hot, the response above the band, the Verilog-A model and its bench, and the planted model fault.
+signoff/pending lists what is not met or not built, each with its reason. Among them are the DDCC tracking with x swinging 0.3 V when hot, the response above the band, the off-leg leakage of the Q bank at 85 C and the low-code operating point under mismatch.
