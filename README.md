@@ -82,6 +82,7 @@ The project needs these tools on the PATH, all present on the machine it was bui
 |---|---|
 | signoff | the project's sign-off; judges every bench against the specification's rows |
 | ngspice 45 | every simulation |
+| OpenVAF | compiles the Verilog-A model for ngspice (the model bench) |
 | SKY130 (sky130A) under $PDK_ROOT | device models |
 | python3 with venv | measurement code and tests (numpy, scipy, pytest, matplotlib from PyPI) |
 | $PYTHON_EXE with the klayout module | the layout script |
