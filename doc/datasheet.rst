@@ -88,7 +88,8 @@ Table 1 lists the pins of the biquad cell.
    * - settle
      - input
      - static CMOS level
-     - high ties every pair well to its inputs, low is normal operation
+     - high ties every pair well to its inputs and enables every leg of
+       both banks, low is normal operation
    * - vdd, vss
      - supply
      - 1.6 V to 1.95 V
@@ -512,7 +513,12 @@ corners.
 .. figure:: thd.png
 
    Figure 4. LP THD at 1 kHz (f0 code 19, Q code 16) and BP THD at f0 (Q codes
-   16 and 47) against the peak input amplitude, with the 1 % line.
+   16 and 47) against the peak input amplitude, on the model and on
+   transistors, with the 1 % line. The BP output of the transistors reaches
+   1 % at about 50 mV peak in with Q 0.708, almost all of it second harmonic
+   (0.99 % against 0.04 % third at 50 mV, bpthd bench at typical). The
+   model's TA curve is fitted to the odd-order compression and carries little
+   of that even-order term, so its BP THD is far lower.
 
 .. plot thd: begin
 
@@ -522,7 +528,8 @@ Not drawn yet. It comes from the THD sweeps of the model.
 
 .. figure:: f0_temperature.png
 
-   Figure 5. f0 and Q against temperature.
+   Figure 5. f0 and Q against temperature at f0 code 19 and Q code 16, model
+   and transistors, constant 100 nA iref.
 
 .. plot temperature: begin
 
