@@ -558,7 +558,7 @@ Not drawn yet. It comes from the LP noise spectrum of the noise bench.
 Drawn by layout/plot.py from the cells of the layout script (`make layout`).
 
 7. Behavioural model
-===================
+====================
 
 model/ddccta.va is a Verilog-A DDCCTA and model/tune_bank.va a model of the
 tune bank and of the bias, both compiled by OpenVAF for ngspice. The model
