@@ -28,7 +28,7 @@
 * mismatch samples at typical fell back to a transient point, and a solve
 * with abstol of 1e-15 A found a second point with the bank and the vcm
 * buffer off.
-.nodeset v(iref)={vdd-0.62} v(xdut.xbank.vg)=0.42 v(xdut.xbank.qg)=0.41 v(xdut.xbank.nb)=0.53
+.nodeset v(iref)={vdd-0.76} v(xdut.xbank.vg)=0.42 v(xdut.xbank.qg)=0.41 v(xdut.xbank.nb)=0.53
 + v(xdut.xbank.fsum)={vdd-0.94} v(xdut.xbank.pm)={vdd-0.54} v(xdut.xbank.pmo)={vdd-0.54}
 + v(xdut.xbank.pb)={vdd-0.98} v(xdut.ibias)={vdd-0.63}
 + v(xdut.iset1)={vdd-0.78} v(xdut.iset2)={vdd-0.78} v(xdut.iset3)={vdd-0.77}

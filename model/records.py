@@ -175,11 +175,15 @@ def amplitude_at(amplitudes, thd, level):
 
 
 def amplitude_runs(folder, bench):
-    """(amplitude in mV, run folder) of a bench's runs over vamp at typical, in rising amplitude."""
+    """(amplitude in mV, run folder) of a bench's runs over vamp at typical, in rising amplitude.
+
+    Every run must stand on a true operating point."""
     runs = sorted((1e3 * float(run.name.rpartition("_")[2]), run)
                   for run in Path(folder).glob(f"spec/{bench}/typical_vamp_*"))
     if len(runs) < 2:
         raise RecordError(f"{folder}: fewer than two {bench} runs over vamp")
+    for _, run in runs:
+        measure.check_operating_point(run)
     return runs
 
 
@@ -277,6 +281,7 @@ def main(arguments):
                      f"{source}; thd bench on transistors (extracted DDCCTA) at typical, LP at 1 kHz, "
                      "f0 code 19, Q code 16, peak input")
         noise_run = folder / "noise" / "spec" / "noise" / "typical"
+        measure.check_operating_point(noise_run)
         noise_figures = measure.bench_noise(noise_run, temperature_c=deck_number(noise_run / "run.sp", TEMPERATURE))
         noise = noise_figures["vn_uvrms"]
         amplitude = amplitude_at(amplitudes, thd, THD_LIMIT_PCT)
