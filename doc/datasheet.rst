@@ -170,8 +170,9 @@ vdd is within its range, and then driven low. While settle is high the
 switches tie every pair well to the mean of its inputs, and every leg of both
 banks is enabled, so the three TAs run at their top currents (337 nA, 337 nA
 and 900 nA) and their bias nodes charge within microseconds at any code. The
-supply draws about 83 uW at typical and 116 uW at fast_hot during the hold
-(recovery bench, read in the last 0.2 ms of the hold). When settle falls the
+supply draws 82.6 uW at typical, 62.8 uW at slow_cold and 116.5 uW at
+fast_hot during the hold (figure hold_supply_uw of the recovery bench, the
+last 0.2 ms of the hold, clean-clone .ci/run of commit 8d33760). When settle falls the
 wells keep the charge that the switches gave them, for hours when cold, and
 the TAs settle to the currents of the codes within about 1 ms. The cut-off
 devices take over as the wells warm. While settle is high the DDCCs sum
@@ -195,261 +196,390 @@ three places, the tune bank and the bias on their schematics.
 
    * - Row
      - Limit
-     - typical
-     - slow_cold
-     - fast_hot
+     - Min
+     - Typical
+     - Max
+     - Worst at
+     - Source
      - Status
    * - f0_reach_low
      - at most 4 kHz
-     - 0.534
-     - 0.5622
-     - 0.5291
+     - 0.5287
+     - 0.5336
+     - 0.5619
+     - slow_cold
+     - schematic
      - met on the schematic
    * - f0_reach_high
      - at least 16 kHz
-     - 29.74
-     - 29.41
-     - 30.09
+     - 29.4
+     - 29.72
+     - 30
+     - slow_cold
+     - schematic
      - met on the schematic
    * - f0_shift_with_q
      - at most 5 %
-     - 3.217
-     - 3.287
      - 3.105
+     - 3.218
+     - 3.293
+     - slow_cold
+     - schematic
      - met on the schematic
    * - q_mismatch
      - 1.8 to 2.2
-     - 1.864 to 2.106
-     -
-     -
+     - 1.87
+     - 1.87 to 2.107
+     - 2.107
+     - typical, sample 25
+     - schematic
      - met on the schematic
    * - ddcc_gain
      - at most 3 %
+     - 0.5995
      - 0.682 to 0.8155
-     - 0.5995 to 0.9023
-     - 0.9444 to 2.289
+     - 2.289
+     - fast_hot
+     - extracted
      - met
    * - well_forward_bias
      - -2 to 0.3 V
-     - 0.04495
      - 0.04403
+     - 0.04495
      - 0.04589
+     - fast_hot
+     - schematic
      - met on the schematic
    * - thd_lp
      - at most 2 %
-     - 0.01677
-     - 0.01208
-     - 0.02548
+     - 0.0121
+     - 0.01678
+     - 0.02552
+     - fast_hot
+     - schematic
      - met on the schematic
    * - thd_lp_stretch
      - at most 0.5 % (stretch)
-     - 0.01677
-     - 0.01208
-     - 0.02548
+     - 0.0121
+     - 0.01678
+     - 0.02552
+     - fast_hot
+     - schematic
      - met on the schematic (stretch)
    * - noise_lp
      - at most 300 uVrms
-     - 198.3
      - 176.8
+     - 198.3
      - 269.7
+     - fast_hot
+     - schematic
      - met on the schematic
    * - noise_lp_stretch
      - at most 200 uVrms (stretch)
-     - 198.3
      - 176.8
+     - 198.3
      - 269.7
+     - fast_hot
+     - schematic
      - missed on the schematic (stretch)
    * - power
      - at most 100 uW
      - 52.49
-     -
-     -
+     - 52.49
+     - 52.49
+     - typical
+     - schematic
      - met on the schematic
    * - centre_typical
      - 9.5 to 10.5 kHz
-     - 9.951
-     -
-     -
+     - 9.945
+     - 9.945
+     - 9.945
+     - typical
+     - schematic
      - met on the schematic
    * - function_lp_gain
      - -1 to 1 dB
-     - -0.07531
-     - -0.06509
      - -0.08332
+     - -0.0753
+     - -0.0651
+     - fast_hot
+     - schematic
      - met on the schematic
    * - ddcc_phase_margin
      - at least 45 deg
+     - 54.86
      - 58.61
      - 61.04
-     - 54.87
+     - fast_hot
+     - schematic
      - met on the schematic
    * - local_loop_phase_margin
      - at least 45 deg
-     - 53.7
-     - 58.72
      - 50.22
+     - 53.7
+     - 58.73
+     - fast_hot
+     - schematic
      - met on the schematic
    * - model_f0_agreement
      - at most 5 %
-     - no figure
-     -
-     -
-     - not measured
+     - 0.7762
+     - 0.7762
+     - 0.9311
+     - fast_hot
+     - model
+     - met on the schematic
    * - bank_f_ratio
      - at most 1 %
-     - 0.1931
-     - 0.1321
-     - 0.5535
+     - 0.09546
+     - 0.1293
+     - 0.4843
+     - fast_hot
+     - schematic
      - met on the schematic
    * - bank_q_ratio
      - at most 1 %
-     - 0.03768
-     - 0.03015
-     - 0.2797
+     - 0.03252
+     - 0.04174
+     - 0.2951
+     - fast_hot
+     - schematic
      - met on the schematic
    * - bank_load_f_ratio
      - at most 1 %
-     - 0.1922
-     - 0.1307
-     - 0.5541
+     - 0.08896
+     - 0.1284
+     - 0.4836
+     - fast_hot
+     - schematic
      - met on the schematic
    * - bank_load_q_ratio
      - at most 1 %
-     - 0.1251
-     - 0.04059
-     - 4.803
+     - 0.04186
+     - 0.1276
+     - 4.81
+     - fast_hot
+     - schematic
      - missed on the schematic
+   * - iref_headroom
+     - at least 0.3 V
+     - 0.3735
+     - 0.7585
+     - 1.073
+     - slow_cold
+     - schematic
+     - met on the schematic
    * - iset_pin_low
      - at least 0.45 V
-     - 0.9036
      - 0.5485
+     - 0.9037
      - 1.182
+     - slow_cold
+     - schematic
      - met on the schematic
    * - iset_pin_high
      - at least 0.25 V
+     - 0.3946
      - 0.5525
      - 0.7326
-     - 0.3946
+     - fast_hot
+     - schematic
      - met on the schematic
    * - kick_decay
      - at most 0.1
-     - 0.00697
-     - 0.004154
-     - 0.01942
+     - 0.005517
+     - 0.005517
+     - 0.01953
+     - fast_hot
+     - schematic
      - met on the schematic
    * - well_x_offset
      - at most 30 mV
-     - 0.2194
-     - 0.3341
-     - 0.2805
+     - 0.2444
+     - 0.2444
+     - 0.3261
+     - slow_cold
+     - schematic
      - met on the schematic
    * - well_dc_corner
      - at most 10 mV
-     - 24.98
+     - 23.83
+     - 23.83
      - 87.6
-     - 48.2
+     - slow_cold
+     - schematic
      - missed on the schematic
    * - well_x_offset_corner
      - at most 30 mV
-     - 4.037
-     - 16.49
-     - 0.2805
+     - 0.2882
+     - 2.51
+     - 16.43
+     - slow_cold
+     - schematic
      - met on the schematic
    * - ddcc_gain_x_swing
      - at most 3 %
-     - 0.757
      - 0.7295
+     - 0.757
      - 3.882
+     - fast_hot
+     - extracted
      - missed
    * - gp_leakage
      - at most 20 %
+     - 0.004032
      - 0.00614
      - 0.01331
-     - 0.004032
+     - slow_cold
+     - schematic
      - met on the schematic
    * - recovery_nodes
      - at most 300 mV
+     - 1.706
      -
-     - 3.639
-     -
+     - 1.706
+     - slow_cold
+     - schematic
      - met on the schematic
    * - recovery_lp_gain
      - -1 to 1 dB
+     - -0.06675
      -
-     - -0.06673
-     -
+     - -0.06675
+     - slow_cold
+     - schematic
      - met on the schematic
    * - recovery_nodes_mismatch
      - at most 300 mV
+     - 14.89
      -
-     - 14.34 to 47.5
-     -
+     - 42.21
+     - slow_cold, sample 2
+     - schematic
      - met on the schematic
    * - recovery_lp_gain_mismatch
      - -1 to 1 dB
+     - -0.1076
      -
-     - -0.108 to -0.05574
+     - -0.05858
+     - slow_cold, sample 3
+     - schematic
+     - met on the schematic
+   * - recovery_code_ends
+     - at most 30 mV
+     - 1.135
      -
+     - 1.404
+     - fast_hot
+     - schematic
      - met on the schematic
    * - startup_power
      - at most 100 uW
-     - 52.48
      - 45.5
+     - 52.48
      - 57.98
+     - fast_hot
+     - schematic
      - met on the schematic
    * - startup_vcm
      - at most 20 mV
-     - 0.01294
      - 0.001505
+     - 0.01294
      - 0.03376
+     - fast_hot
+     - schematic
      - met on the schematic
    * - ddcc_x_offset
      - at most 30 mV
-     - 28.96
-     -
      - 23.09
+     - 28.96
+     - 28.96
+     - typical
+     - extracted
      - met
    * - noise_lp_q2
      - at most 300 uVrms (stretch)
-     - 247.3
      - 211
-     - 322.1
+     - 247.3
+     - 322
+     - fast_hot
+     - schematic
      - missed on the schematic (stretch)
    * - low_code_nodes
      - at most 300 mV
+     -
      - no figure
+     -
      -
      -
      - not measured
    * - q_high_code
      - 1.8 to 2.2
-     -
      - 2.026
      -
+     - 2.026
+     - slow_cold
+     - schematic
      - met on the schematic
    * - bp_thd_at_f0
      - at most 2 % (stretch)
+     - 2.279
      -
-     - 2.278
-     -
+     - 2.279
+     - slow_cold
+     - schematic
      - missed on the schematic (stretch)
    * - hp_notch_peak
      - -1 to 1 dB
-     - 3.578
      - 3.331
-     - 3.734
+     - 3.578
+     - 3.733
+     - fast_hot
+     - schematic
      - missed on the schematic
    * - lp_stopband
      - at least 40 dB
-     - 29.63
+     - 29.62
      - 29.62
      - 29.68
+     - slow_cold
+     - schematic
      - missed on the schematic
+   * - model_f0_monotonic
+     - at least 0.5 %
+     - 1.454
+     - 1.474
+     - 1.496
+     - slow_cold
+     - model
+     - met on the schematic
+   * - model_q_error
+     - at most 10 %
+     - 1.625
+     - 3.898
+     - 5.839
+     - fast_hot
+     - model
+     - met on the schematic
+   * - powerup_lp_gain
+     - -1 to 1 dB
+     - -0.08208
+     -
+     - -0.08208
+     - fast_hot
+     - schematic
+     - met on the schematic
 
-Generated by doc/results.py from the clean-clone .ci/run of commit bb3244a (2026-12-25, 8 cores). A range is the least and the
-greatest figure at that corner (mismatch samples, or conditions of the row).
-The status is signoff's; it says 'on the schematic' because the tune bank
-and the bias are simulated from their netlists.
+Generated by doc/results.py from the clean-clone .ci/run of commit 8d33760
+(2026-12-25, 8 cores). Min and Max are the least and the greatest figure over
+the corners, the mismatch samples and the conditions of the row, and Typical
+gives the figures at the typical corner. Worst at names the corner, and the
+sample, of the figure with the least margin to the limit. The status is
+signoff's. Source 'schematic' means that the bench holds cells simulated from
+their netlists (the tune bank and the bias), 'extracted' that every cell of
+the bench was extracted from its layout, and 'model' marks the Verilog-A model
+against the transistors.
 
 .. results: end
 
@@ -470,16 +600,46 @@ Table 4 gives f0 and Q at the nominal codes over the temperature range.
 
 .. temperature table: begin
 
+.. list-table:: Table 4. f0 and Q against temperature
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Temperature
+     - f0, transistors (kHz)
+     - Q, transistors
+     - f0, model (kHz)
+     - Q, model
+   * - -40 C
+     - 10.934
+     - 0.696
+     - 10.877
+     - 0.698
+   * - 27 C
+     - 9.945
+     - 0.692
+     - 9.881
+     - 0.694
+   * - 85 C
+     - 9.024
+     - 0.690
+     - 8.966
+     - 0.692
+
+Written by doc/plots.py from make model-records at commit 8d33760: the resp
+bench on transistors (extracted DDCCTA) and the model bench, typical process,
+1.8 V, a constant 100 nA iref, f0 code 19 and Q code 16.
+
 .. temperature table: end
 
 The TA's transconductance over its bias current, from the model bench's fit
-at 100 nA, is 7.32 per volt at -40 C, 6.64 per volt at 27 C and 6.02 per volt
-at 85 C. A reference current that rises in inverse proportion, from 90.7 nA
-at -40 C through 100 nA at 27 C to 110.2 nA at 85 C (about 0.15 % per kelvin,
-half the slope of a current proportional to absolute temperature), holds f0
-at its 27 C value to the extent that C1 and C2 do not move. A current
-proportional to absolute temperature over-corrects: it would put f0 about
-14 % low at -40 C and 8 % high at 85 C.
+at 100 nA (make model-records at commit 8d33760), is 7.32 per volt at
+-40 C, 6.64 per volt at 27 C and 6.02 per volt at 85 C. A reference current
+that rises in inverse proportion, from 90.7 nA at -40 C through 100 nA at
+27 C to 110.2 nA at 85 C (about 0.15 % per kelvin, half the slope of a
+current proportional to absolute temperature), holds f0 at its 27 C value
+to the extent that C1 and C2 do not move. A current proportional to
+absolute temperature over-corrects: it would put f0 about 14 % low at
+-40 C and 8 % high at 85 C.
 
 6. Curves
 =========
@@ -493,8 +653,8 @@ each names the record or the run that the curve comes from.
 
 .. plot response: begin
 
-Drawn by doc/plots.py from the four responses of the resp bench, clean-clone
-.ci/run of commit bb3244a, typical.
+Drawn by doc/plots.py from the four responses of the resp bench, the
+clean-clone .ci/run of commit 8d33760, typical.
 
 .. plot response: end
 
@@ -505,8 +665,8 @@ Drawn by doc/plots.py from the four responses of the resp bench, clean-clone
 
 .. plot codes: begin
 
-Not drawn yet. It comes from the code sweeps of the model at the three
-corners.
+Drawn by doc/plots.py from the code sweeps of the model at the three corners,
+make model-records at commit 8d33760.
 
 .. plot codes: end
 
@@ -522,7 +682,8 @@ corners.
 
 .. plot thd: begin
 
-Not drawn yet. It comes from the THD sweeps of the model.
+Drawn by doc/plots.py from the THD sweeps of the model, make model-records at
+commit 8d33760.
 
 .. plot thd: end
 
@@ -533,7 +694,8 @@ Not drawn yet. It comes from the THD sweeps of the model.
 
 .. plot temperature: begin
 
-Not drawn yet. It comes from the temperature sweep of the model.
+Drawn by doc/plots.py from the temperature sweeps of the model and of the resp
+bench on transistors, make model-records at commit 8d33760.
 
 .. plot temperature: end
 
@@ -545,7 +707,8 @@ Not drawn yet. It comes from the temperature sweep of the model.
 
 .. plot noise: begin
 
-Not drawn yet. It comes from the LP noise spectrum of the noise bench.
+Drawn by doc/plots.py from the LP noise spectrum of the noise bench, make
+model-records at commit 8d33760.
 
 .. plot noise: end
 
@@ -782,22 +945,33 @@ the dynamic range.
      - 52.5 uW
    * - LP output noise
      - 156.5 uVrms (to 10 kHz)
-     - no figure
+     - 198.3 uVrms (10 Hz to 20 kHz)
    * - LP THD
      - 0.983 % at 170 mV input
-     - no figure
+     - 0.0168 % at 150 mVpp, 1 kHz
    * - Dynamic range (voltage mode)
      - 57.7 dB
-     - no record
+     - 68.6 dB
+   * - BP range at f0, Q 0.708
+     - not given
+     - 42.4 dB (50.5 mV peak in for 1 % THD)
    * - FOM = P / (2 f0 DR)
      - 24.4 pJ
-     - no record
+     - 0.985 pJ
 
-Generated by doc/results.py from the signoff sim of resp, power and tune at
-the three corners, commit ac2db95. The figures of this IP are at the typical
-corner, and its f0 in the FOM is the centre_typical figure. DR enters the FOM
-as a ratio of voltages. The dynamic-range record of the model is not written
-yet, so DR and FOM say no record.
+Generated by doc/results.py from the clean-clone .ci/run of commit 8d33760
+(2026-12-25, 8 cores). The figures of this IP are at the typical corner, and
+its f0 in the FOM is the centre_typical figure. DR enters the FOM as a ratio
+of voltages. DR is the LP input for 1 % THD at 1 kHz on transistors, 751.5 mV
+peak, over the LP noise, and the BP range the BP output at 1 % THD at 10 kHz
+over the BP circuit noise, from the dynamic-range record, generated by
+model/records.py from make model-records at commit 8d33760; LP input for 1 %
+THD at 1 kHz from the thd bench on transistors (the model stays below it up to
+800 mV), LP noise from the noise bench on transistors; BP at 10 kHz, Q code
+16, from the bpthd bench, its range from the BP output at 1 % THD over the BP
+circuit noise; all at typical. The model, which lacks the forward conduction
+of the input-side junctions of the pair wells, stays below 1 % LP THD up to
+800 mV.
 
 .. comparison: end
 

@@ -25,51 +25,56 @@ The table gives every row of the specification and the project's own rows on tra
 `python3 doc/results.py build/signoff/biquad "RUN NAME"` rewrites this table and the datasheet's results and comparison tables from the run folder, and `python3 doc/plots.py PLOT FOLDER LABEL` draws one curve of the datasheet from a run or a record of doc/records/.
 
 <!-- results: begin -->
-| Row | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| f0_reach_low | at most 4 kHz | 0.534 | 0.5622 | 0.5291 | met on the schematic |
-| f0_reach_high | at least 16 kHz | 29.74 | 29.41 | 30.09 | met on the schematic |
-| f0_shift_with_q | at most 5 % | 3.217 | 3.287 | 3.105 | met on the schematic |
-| q_mismatch | 1.8 to 2.2 | 1.864 to 2.106 |  |  | met on the schematic |
-| ddcc_gain | at most 3 % | 0.682 to 0.8155 | 0.5995 to 0.9023 | 0.9444 to 2.289 | met |
-| well_forward_bias | -2 to 0.3 V | 0.04495 | 0.04403 | 0.04589 | met on the schematic |
-| thd_lp | at most 2 % | 0.01677 | 0.01208 | 0.02548 | met on the schematic |
-| thd_lp_stretch | at most 0.5 % (stretch) | 0.01677 | 0.01208 | 0.02548 | met on the schematic (stretch) |
-| noise_lp | at most 300 uVrms | 198.3 | 176.8 | 269.7 | met on the schematic |
-| noise_lp_stretch | at most 200 uVrms (stretch) | 198.3 | 176.8 | 269.7 | missed on the schematic (stretch) |
-| power | at most 100 uW | 52.49 |  |  | met on the schematic |
-| centre_typical | 9.5 to 10.5 kHz | 9.951 |  |  | met on the schematic |
-| function_lp_gain | -1 to 1 dB | -0.07531 | -0.06509 | -0.08332 | met on the schematic |
-| ddcc_phase_margin | at least 45 deg | 58.61 | 61.04 | 54.87 | met on the schematic |
-| local_loop_phase_margin | at least 45 deg | 53.7 | 58.72 | 50.22 | met on the schematic |
-| model_f0_agreement | at most 5 % | no figure |  |  | not measured |
-| bank_f_ratio | at most 1 % | 0.1931 | 0.1321 | 0.5535 | met on the schematic |
-| bank_q_ratio | at most 1 % | 0.03768 | 0.03015 | 0.2797 | met on the schematic |
-| bank_load_f_ratio | at most 1 % | 0.1922 | 0.1307 | 0.5541 | met on the schematic |
-| bank_load_q_ratio | at most 1 % | 0.1251 | 0.04059 | 4.803 | missed on the schematic |
-| iset_pin_low | at least 0.45 V | 0.9036 | 0.5485 | 1.182 | met on the schematic |
-| iset_pin_high | at least 0.25 V | 0.5525 | 0.7326 | 0.3946 | met on the schematic |
-| kick_decay | at most 0.1 | 0.00697 | 0.004154 | 0.01942 | met on the schematic |
-| well_x_offset | at most 30 mV | 0.2194 | 0.3341 | 0.2805 | met on the schematic |
-| well_dc_corner | at most 10 mV | 24.98 | 87.6 | 48.2 | missed on the schematic |
-| well_x_offset_corner | at most 30 mV | 4.037 | 16.49 | 0.2805 | met on the schematic |
-| ddcc_gain_x_swing | at most 3 % | 0.757 | 0.7295 | 3.882 | missed |
-| gp_leakage | at most 20 % | 0.00614 | 0.01331 | 0.004032 | met on the schematic |
-| recovery_nodes | at most 300 mV |  | 3.639 |  | met on the schematic |
-| recovery_lp_gain | -1 to 1 dB |  | -0.06673 |  | met on the schematic |
-| recovery_nodes_mismatch | at most 300 mV |  | 14.34 to 47.5 |  | met on the schematic |
-| recovery_lp_gain_mismatch | -1 to 1 dB |  | -0.108 to -0.05574 |  | met on the schematic |
-| startup_power | at most 100 uW | 52.48 | 45.5 | 57.98 | met on the schematic |
-| startup_vcm | at most 20 mV | 0.01294 | 0.001505 | 0.03376 | met on the schematic |
-| ddcc_x_offset | at most 30 mV | 28.96 |  | 23.09 | met |
-| noise_lp_q2 | at most 300 uVrms (stretch) | 247.3 | 211 | 322.1 | missed on the schematic (stretch) |
-| low_code_nodes | at most 300 mV | no figure |  |  | not measured |
-| q_high_code | 1.8 to 2.2 |  | 2.026 |  | met on the schematic |
-| bp_thd_at_f0 | at most 2 % (stretch) |  | 2.278 |  | missed on the schematic (stretch) |
-| hp_notch_peak | -1 to 1 dB | 3.578 | 3.331 | 3.734 | missed on the schematic |
-| lp_stopband | at least 40 dB | 29.63 | 29.62 | 29.68 | missed on the schematic |
+| Row | Limit | Min | Typical | Max | Worst at | Source | Status |
+|---|---|---|---|---|---|---|---|
+| f0_reach_low | at most 4 kHz | 0.5287 | 0.5336 | 0.5619 | slow_cold | schematic | met on the schematic |
+| f0_reach_high | at least 16 kHz | 29.4 | 29.72 | 30 | slow_cold | schematic | met on the schematic |
+| f0_shift_with_q | at most 5 % | 3.105 | 3.218 | 3.293 | slow_cold | schematic | met on the schematic |
+| q_mismatch | 1.8 to 2.2 | 1.87 | 1.87 to 2.107 | 2.107 | typical, sample 25 | schematic | met on the schematic |
+| ddcc_gain | at most 3 % | 0.5995 | 0.682 to 0.8155 | 2.289 | fast_hot | extracted | met |
+| well_forward_bias | -2 to 0.3 V | 0.04403 | 0.04495 | 0.04589 | fast_hot | schematic | met on the schematic |
+| thd_lp | at most 2 % | 0.0121 | 0.01678 | 0.02552 | fast_hot | schematic | met on the schematic |
+| thd_lp_stretch | at most 0.5 % (stretch) | 0.0121 | 0.01678 | 0.02552 | fast_hot | schematic | met on the schematic (stretch) |
+| noise_lp | at most 300 uVrms | 176.8 | 198.3 | 269.7 | fast_hot | schematic | met on the schematic |
+| noise_lp_stretch | at most 200 uVrms (stretch) | 176.8 | 198.3 | 269.7 | fast_hot | schematic | missed on the schematic (stretch) |
+| power | at most 100 uW | 52.49 | 52.49 | 52.49 | typical | schematic | met on the schematic |
+| centre_typical | 9.5 to 10.5 kHz | 9.945 | 9.945 | 9.945 | typical | schematic | met on the schematic |
+| function_lp_gain | -1 to 1 dB | -0.08332 | -0.0753 | -0.0651 | fast_hot | schematic | met on the schematic |
+| ddcc_phase_margin | at least 45 deg | 54.86 | 58.61 | 61.04 | fast_hot | schematic | met on the schematic |
+| local_loop_phase_margin | at least 45 deg | 50.22 | 53.7 | 58.73 | fast_hot | schematic | met on the schematic |
+| model_f0_agreement | at most 5 % | 0.7762 | 0.7762 | 0.9311 | fast_hot | model | met on the schematic |
+| bank_f_ratio | at most 1 % | 0.09546 | 0.1293 | 0.4843 | fast_hot | schematic | met on the schematic |
+| bank_q_ratio | at most 1 % | 0.03252 | 0.04174 | 0.2951 | fast_hot | schematic | met on the schematic |
+| bank_load_f_ratio | at most 1 % | 0.08896 | 0.1284 | 0.4836 | fast_hot | schematic | met on the schematic |
+| bank_load_q_ratio | at most 1 % | 0.04186 | 0.1276 | 4.81 | fast_hot | schematic | missed on the schematic |
+| iref_headroom | at least 0.3 V | 0.3735 | 0.7585 | 1.073 | slow_cold | schematic | met on the schematic |
+| iset_pin_low | at least 0.45 V | 0.5485 | 0.9037 | 1.182 | slow_cold | schematic | met on the schematic |
+| iset_pin_high | at least 0.25 V | 0.3946 | 0.5525 | 0.7326 | fast_hot | schematic | met on the schematic |
+| kick_decay | at most 0.1 | 0.005517 | 0.005517 | 0.01953 | fast_hot | schematic | met on the schematic |
+| well_x_offset | at most 30 mV | 0.2444 | 0.2444 | 0.3261 | slow_cold | schematic | met on the schematic |
+| well_dc_corner | at most 10 mV | 23.83 | 23.83 | 87.6 | slow_cold | schematic | missed on the schematic |
+| well_x_offset_corner | at most 30 mV | 0.2882 | 2.51 | 16.43 | slow_cold | schematic | met on the schematic |
+| ddcc_gain_x_swing | at most 3 % | 0.7295 | 0.757 | 3.882 | fast_hot | extracted | missed |
+| gp_leakage | at most 20 % | 0.004032 | 0.00614 | 0.01331 | slow_cold | schematic | met on the schematic |
+| recovery_nodes | at most 300 mV | 1.706 |  | 1.706 | slow_cold | schematic | met on the schematic |
+| recovery_lp_gain | -1 to 1 dB | -0.06675 |  | -0.06675 | slow_cold | schematic | met on the schematic |
+| recovery_nodes_mismatch | at most 300 mV | 14.89 |  | 42.21 | slow_cold, sample 2 | schematic | met on the schematic |
+| recovery_lp_gain_mismatch | -1 to 1 dB | -0.1076 |  | -0.05858 | slow_cold, sample 3 | schematic | met on the schematic |
+| recovery_code_ends | at most 30 mV | 1.135 |  | 1.404 | fast_hot | schematic | met on the schematic |
+| startup_power | at most 100 uW | 45.5 | 52.48 | 57.98 | fast_hot | schematic | met on the schematic |
+| startup_vcm | at most 20 mV | 0.001505 | 0.01294 | 0.03376 | fast_hot | schematic | met on the schematic |
+| ddcc_x_offset | at most 30 mV | 23.09 | 28.96 | 28.96 | typical | extracted | met |
+| noise_lp_q2 | at most 300 uVrms (stretch) | 211 | 247.3 | 322 | fast_hot | schematic | missed on the schematic (stretch) |
+| low_code_nodes | at most 300 mV |  | no figure |  |  |  | not measured |
+| q_high_code | 1.8 to 2.2 | 2.026 |  | 2.026 | slow_cold | schematic | met on the schematic |
+| bp_thd_at_f0 | at most 2 % (stretch) | 2.279 |  | 2.279 | slow_cold | schematic | missed on the schematic (stretch) |
+| hp_notch_peak | -1 to 1 dB | 3.331 | 3.578 | 3.733 | fast_hot | schematic | missed on the schematic |
+| lp_stopband | at least 40 dB | 29.62 | 29.62 | 29.68 | slow_cold | schematic | missed on the schematic |
+| model_f0_monotonic | at least 0.5 % | 1.454 | 1.474 | 1.496 | slow_cold | model | met on the schematic |
+| model_q_error | at most 10 % | 1.625 | 3.898 | 5.839 | fast_hot | model | met on the schematic |
+| powerup_lp_gain | -1 to 1 dB | -0.08208 |  | -0.08208 | fast_hot | schematic | met on the schematic |
 
-Generated by doc/results.py from the clean-clone .ci/run of commit bb3244a (2026-12-25, 8 cores). A range is the least and the greatest figure at that corner (mismatch samples, or conditions of the row). The status is signoff's; it says 'on the schematic' because the tune bank and the bias are simulated from their netlists.
+Generated by doc/results.py from the clean-clone .ci/run of commit 8d33760 (2026-12-25, 8 cores). Min and Max are the least and the greatest figure over the corners, the mismatch samples and the conditions of the row, and Typical gives the figures at the typical corner. Worst at names the corner, and the sample, of the figure with the least margin to the limit. The status is signoff's. Source 'schematic' means that the bench holds cells simulated from their netlists (the tune bank and the bias), 'extracted' that every cell of the bench was extracted from its layout, and 'model' marks the Verilog-A model against the transistors.
 <!-- results: end -->
 
 Only the last line of `signoff run` decides: SIGNOFF PASS is signed off, SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, and nothing else is signed off. The current verdict is SIGNOFF OPEN, with the items listed there.
