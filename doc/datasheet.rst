@@ -786,7 +786,8 @@ transistors at large inputs, so its LP THD is lower there (figure 4). The
 dynamic range of table 8 is therefore taken from the thd bench on
 transistors. At the lowest Q codes the pole of node r, which TA3 alone
 holds, comes within a decade of f0. At f0 code 19 the model's f0 rises by
-10 % at Q code 8 (Q 0.375) and by 41 % at Q code 5, and below Q code 4 the
+10 % at Q code 8 (Q 0.375) and by 41 % at Q code 5 (code records of make
+model-records at commit 8d33760, typical), and below Q code 4 the
 response of both the model and the transistors is third order, with a
 band-pass peak near 45 kHz. The Q records leave those codes empty. The Q
 codes that the specification covers (Q 0.707 to 2, codes 16 to 47) lie well

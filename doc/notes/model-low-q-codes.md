@@ -8,4 +8,4 @@ Node r is held by the on output of TA3 alone, a conductance of 4 g_q, against ab
 
 ## 2. What was done
 
-Nothing in the circuit changes. The specification's range of Q is 0.707 to 2 (Q codes 16 to 47), where the pole of node r stays more than ten times above f0 (4 g_q over about 2 pF against g_f over 10 pF). The model bench reads Q at every code, but takes its worst Q error (row model_q_error) from Q code 16 up. The f0 and Q records leave a code empty where its response gives no such figure, and they drop the Q of a code whose LP f0 lies more than 25 % from the f0 at Q code 16: at Q code 3 the LP phase crosses -90 deg at 45.7 kHz and the band-pass peak there gave a Q of 13, which is no Q of the filter. At f0 code 19 and typical the model's f0 is 10 % above its nominal value at Q code 8 and 41 % above it at Q code 5. The datasheet states the usable range of the Q code.
+Nothing in the circuit changes. The specification's range of Q is 0.707 to 2 (Q codes 16 to 47), where the pole of node r stays more than ten times above f0 (4 g_q over about 2 pF against g_f over 10 pF). The model bench reads Q at every code, but takes its worst Q error (row model_q_error) from Q code 16 up. The f0 and Q records leave a code empty where its response gives no such figure, and they drop the Q of a code whose LP f0 lies more than 25 % from the f0 at Q code 16: at Q code 3 the LP phase crosses -90 deg at 45.7 kHz and the band-pass peak there gave a Q of 13, which is no Q of the filter (make model-records at commit 80b1792). At f0 code 19 and typical the model's f0 is 10 % above its nominal value at Q code 8 and 41 % above it at Q code 5, and the LP phase crosses -90 deg at 44.3 kHz at Q code 3 (make model-records at commit 8d33760). The datasheet states the usable range of the Q code.
