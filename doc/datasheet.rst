@@ -676,7 +676,8 @@ make model-records at commit 8d33760.
    16 and 47) against the peak input amplitude, on the model and on
    transistors, with the 1 % line. The BP output of the transistors reaches
    1 % at about 50 mV peak in with Q 0.708, almost all of it second harmonic
-   (0.99 % against 0.04 % third at 50 mV, bpthd bench at typical). The
+   (0.99 % against 0.04 % third at 50 mV, bpthd bench at typical in make
+   model-records at commit 8d33760). The
    model's TA curve is fitted to the odd-order compression and carries little
    of that even-order term, so its BP THD is far lower.
 
