@@ -996,10 +996,10 @@ loop to positive feedback, and the response then has no LP phase crossing to
 measure. The second circuit fault builds the top leg of the f0 bank from the
 16-unit leg, so f0 code 32 turns on 17 units instead of 33. The model bench
 fits the bank's leg weights from the faulty netlist, its f0 then falls from
-code 31 to code 32 (by 45 % at typical), and the model_f0_monotonic row must
-fail. In the layout, the two upper islands of the input pair take each
-other's drain, so two fingers of M1 sit in the well of M2 and the other way
-round. DRC still passes, and LVS of the ddcc must fail.
+code 31 to code 32, and the model_f0_monotonic row must fail. In the layout,
+the two upper islands of the input pair take each other's drain, so two
+fingers of M1 sit in the well of M2 and the other way round. DRC still
+passes, and LVS of the ddcc must fail.
 
 13. Open items
 ==============
