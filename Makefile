@@ -31,16 +31,16 @@ layout:
 	$(LAYOUT_PYTHON) layout/ddccta.py
 
 # ------------------------------------------------------------ typical figures
-# Every bench of the biquad sign-off at one corner, mismatch samples
-# included. signoff sim exits non-zero when a row misses, so its status is
-# not taken; the target lists the missed rows at the end and fails only when
-# a bench gave no figure at all.
+# Every bench of the biquad sign-off at one corner, once each without
+# mismatch (the sign-off runs the samples). signoff sim exits non-zero when a
+# row misses, so its status is not taken; the target lists the missed rows at
+# the end and fails only when a bench gave no figure at all.
 TYPICAL_LOG := build/typical-$(CORNER).log
 JOBS        ?= 4
 
 typical: deps layout
 	@mkdir -p build
-	@signoff sim $(CONFIG) $(BIQUAD_BENCHES) --corner $(CORNER) -j $(JOBS) --out build/typical-$(CORNER) \
+	@signoff sim $(CONFIG) $(BIQUAD_BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/typical-$(CORNER) \
 		| tee $(TYPICAL_LOG); \
 	echo; echo "rows missed at $(CORNER):"; \
 	grep "^row .*, missed" $(TYPICAL_LOG) || echo "  none"; \

@@ -105,7 +105,7 @@ make noise-cases      # noise at fast_hot on the schematic and extracted DDCCTA,
 make model-records    # the model's f0 by Q grid, THD, temperature and dynamic-range records (outside CI)
 ```
 
-`make check` is the test command, and `.ci/run` calls it on a clean clone. It draws the layout (`make layout`, with the EDA Python in $PYTHON_EXE), then runs signoff on biquad.toml and ddccta.toml. It fails on SIGNOFF FAIL or ERROR of either and passes on PASS or OPEN. `make` runs every bench of signoff/biquad.toml at typical (mismatch samples included, about 20 minutes on four cores), prints every figure and ends with the rows that miss; it fails only when a bench gives no figure. `make CORNER=slow_cold` runs the same set at another corner. `make crossings` runs every bench once at the crossings of process, supply and temperature that the specification's ranges allow, outside CI, and takes hours on four cores; doc/crossings.rst gives the results. `make crossings-op` solves only the operating points of every biquad deck there, with the block benches whole, in about three CPU-hours. `make settle-mismatch` runs the recovery bench at slow_cold over 30 fixed-seed mismatch samples, about 25 CPU-minutes, and rewrites Table 1 of "plume-biquad: power-up and settle release, mismatch"; the sign-off runs the first three of them. `make model-records` runs the model bench at the three corners and over temperature, and the resp, noise and thd benches on transistors at typical, then writes the records of doc/records and the datasheet's curves through the fitted model, in about 12 minutes on three cores (the run of commit 80b1792).
+`make check` is the test command, and `.ci/run` calls it on a clean clone. It draws the layout (`make layout`, with the EDA Python in $PYTHON_EXE), then runs signoff on biquad.toml and ddccta.toml. It fails on SIGNOFF FAIL or ERROR of either and passes on PASS or OPEN. `make` runs every bench of signoff/biquad.toml at typical, each once without mismatch (the sign-off runs the mismatch samples), prints every figure and ends with the rows that miss; it fails only when a bench gives no figure. `make CORNER=slow_cold` runs the same set at another corner. `make crossings` runs every bench once at the crossings of process, supply and temperature that the specification's ranges allow, outside CI, and takes hours on four cores; doc/crossings.rst gives the results. `make crossings-op` solves only the operating points of every biquad deck there, with the block benches whole, in about three CPU-hours. `make settle-mismatch` runs the recovery bench at slow_cold over 30 fixed-seed mismatch samples, about 25 CPU-minutes, and rewrites Table 1 of "plume-biquad: power-up and settle release, mismatch"; the sign-off runs the first three of them. `make model-records` runs the model bench at the three corners and over temperature, and the resp, noise and thd benches on transistors at typical, then writes the records of doc/records and the datasheet's curves through the fitted model, in about 12 minutes on three cores (the run of commit 80b1792).
 
 ## Layout of the repository
 
