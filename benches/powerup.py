@@ -14,9 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import crossings  # noqa: E402
 import measure  # noqa: E402
-from bench import BenchError, environment, include, run  # noqa: E402
-
-BIQUAD_CELLS = ("cells/ddccta.spice", "cells/ddcc_wells.spice", "cells/bias_loops.spice", "cells/biquad.spice")
+from bench import BenchError, biquad_fixture, environment, include, run  # noqa: E402
 
 # measure.py function of each deck
 MEASURE = {"resp": "resp", "tune": "tune", "qstep": "qstep", "qmatch": "qmatch", "noise": "noise",
@@ -159,9 +157,7 @@ def nodeset_lines(points, card=".nodeset"):
 
 # ---------------------------------------------------------------- decks
 def fixture_lines(header, netlist, fcode, qcode):
-    return [include(header), include(netlist), *[include(ROOT / path) for path in BIQUAD_CELLS],
-            f".param fcode = {fcode}", f".param qcode = {qcode}", "vsig vsig vsrc_dc dc 0",
-            include(ROOT / "benches" / "fixture.sp")]
+    return biquad_fixture(header, netlist, fcode, qcode, "dc 0")
 
 
 def transient_control(name, tran, nodes):

@@ -144,12 +144,17 @@ def model_deck(header, folder, osdi, control):
     return lines + control + [".endc", ".end"]
 
 
+def biquad_fixture(header, netlist, fcode, qcode, source):
+    """The transistor biquad of the run in the bench fixture, at its codes, with vsig as given."""
+    return [include(header), include(netlist), *[include(ROOT / path) for path in BIQUAD_CELLS],
+            f".param fcode = {fcode}", f".param qcode = {qcode}", f"vsig vsig vsrc_dc {source}",
+            include(ROOT / "benches" / "fixture.sp")]
+
+
 def transistor_deck(header, netlist, codes):
-    lines = ["transistor biquad at the comparison codes", include(header), include(netlist)]
-    lines += [include(ROOT / path) for path in BIQUAD_CELLS]
-    lines += [f".param fcode = {codes[0]}", f".param qcode = {Q_NOMINAL}", "vsig vsig vsrc_dc dc 0 ac 1",
-              include(ROOT / "benches" / "fixture.sp"), ".control", "set num_threads=1",
-              "set wr_singlescale", "set wr_vecnames"]
+    lines = ["transistor biquad at the comparison codes",
+             *biquad_fixture(header, netlist, codes[0], Q_NOMINAL, "dc 0 ac 1"),
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, code in enumerate(codes):
         if index:
             lines += [f"alterparam fcode = {code}", "reset"]
