@@ -114,7 +114,7 @@ make model-records    # the model's f0 by Q grid, THD, temperature and dynamic-r
 | cells/ | one block a file: ddcc, ta, tune_bank, bulk_bias (leaf cells), ddccta, ddcc_wells, bias_loops and biquad (levels above) |
 | benches/ | ngspice decks of every row, the block benches, and measure.py, which turns their tables into figures |
 | model/ | ddccta.va and tune_bank.va (Verilog-A for OpenVAF), the characterisation decks, fit.py, bench.py (the model bench) and records.py (the long records) |
-| signoff/ | biquad.limits.toml and ddccta.limits.toml (copies of the locked rows), biquad.toml (benches and project rows), ddccta.toml (DRC, LVS and extraction of the drawn cells), pending (open items) |
+| signoff/ | the *.limits.toml files (copies of the locked rows and corners; those of tune_bank, bulk_bias and integrator_caps wait for their layouts), biquad.toml (benches and project rows), ddccta.toml (DRC, LVS and extraction of the drawn cells), pending (open items) |
 | layout/ | ddccta.py, which draws the DDCC and the TA on the kit's layers (klayout.db), and plot.py, which makes doc/ddccta_layout.png |
 | tests/ | pytest of measure.py, cases/ (inputs written here), faults/ (planted faults) |
 | doc/ | datasheet, design review, design notes, crossings and settle-mismatch results, records/ (the model's records), plots |
