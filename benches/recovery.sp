@@ -1,11 +1,13 @@
 recovery: cold power-up with the settle pin held, then released
 * ----------------------------------------------------------------------------
-* recovery.sp  100 us supply ramp from discharged capacitors, f = 19, q = 16
+* recovery.sp  100 us supply ramp from the fixture's node guesses, f = 19, q = 16
 * ----------------------------------------------------------------------------
 * settle is held for 1 ms after the ramp and released at 1.1 ms. The filter
 * nodes are judged over the two periods of the 1 kHz input that start 10 ms
 * after the release. The supply current and vcm over the same window show
 * where the bias came to rest after the ramp.
+* With uic ngspice starts every node that the fixture names in a .nodeset
+* at that value, so the run does not start from discharged capacitors.
 .param fcode = 19
 .param qcode = 16
 vsig vsig vsrc_dc dc 0 sin(0 75m 1k)

@@ -620,12 +620,12 @@ found.
      - Patch made again against the new bank.
      - the faults of `signoff run signoff/biquad.toml`.
    * - B2
-     - While settle is high the supply power roughly doubles, to about
-       116 uW at fast_hot, which no row or datasheet line stated.
+     - While settle is high the supply draws more than with settle low,
+       which no row or datasheet line stated.
      - minor
-     - Stated in the datasheet (section 4); the recovery post prints
-       hold_supply_uw.
-     - recovery bench at the three corners.
+     - Stated in the datasheet (section 4) as figures from the fixture's
+       preset node voltages.
+     - recovery bench, hold_supply_uw.
    * - B3
      - At f = 0, q = 0 the filter oscillates near 2 kHz with node r
        swinging 0.8 V to 1 V, with or without the change and whatever the

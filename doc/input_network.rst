@@ -193,8 +193,9 @@ The pin table is given below.
 
 At power-up settle is held high while vdd ramps and for at least 1 ms after
 vdd is within its range, so that vcm, vbg and the filter nodes have settled,
-and is then driven low with an ordinary CMOS edge. Settle may be raised
-again at any time to restore the wells, for example after a supply dip.
+and is then driven low with an ordinary CMOS edge. Settle must be held high
+again for at least 1 ms whenever vdd has dipped below 1.6 V, because the wells
+otherwise keep the charge that the dip left and the outputs stay off vcm.
 
 The inputs sit near mid-supply, so a switch has about 0.8 V of V_SG when
 it is on and is 0.7 V past off when it is open. Its diffusions are p+ in the

@@ -59,6 +59,10 @@ def spec_rows(paths=CONFIGS):
     return rows
 
 
+STATISTICS = {"mean": "mean", "sigma": "standard deviation", "sigma/mean": "standard deviation over the mean",
+              "3sigma": "three standard deviations about the mean"}
+
+
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
@@ -69,6 +73,10 @@ def limit_text(row):
         text = f"at least {row['min']:g}{unit}"
     else:
         raise ResultsError(f"row {row['name']} has no limit")
+    if "statistic" in row:
+        if row["statistic"] not in STATISTICS or "samples" not in row:
+            raise ResultsError(f"row {row['name']}: statistic {row['statistic']!r} without samples, or unknown")
+        text += f", {STATISTICS[row['statistic']]} of {row['samples']} samples"
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
@@ -246,7 +254,9 @@ def table_rows(folder, rows=None, partial=False):
 
 
 NOTE = ("Min and Max are the least and the greatest figure over the corners, the mismatch samples and the "
-        "conditions of the row, and Typical gives the figures at the typical corner. Worst at names the corner, "
+        "conditions of the row, and Typical gives the figures at the typical corner. A row whose limit names a "
+        "statistic has one figure a corner, taken over its samples, so its Max is not the worst single sample. "
+        "Worst at names the corner, "
         "and the sample, of the figure with the least margin to the limit. The status is signoff's. Source "
         "'schematic' means that the bench holds cells simulated from their netlists (the tune bank and the bias), "
         "'extracted' that every cell of the bench was extracted from its layout, and 'model' marks the Verilog-A "

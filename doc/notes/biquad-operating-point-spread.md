@@ -23,7 +23,7 @@ The node voltages of the noopiter solve and the KLU solve, compared node by node
 
 It is not one. The log of the noopiter solve shows dynamic gmin, true gmin and source stepping all failing, and then ngspice's transient operating point, a 10 us transient from the first guess: the 0.111 V row is that transient's last point, a filter still powering up. A transient of the same deck, started with uic from those node voltages (device-internal nodes excepted), drew 93 uA 4 us after the start and was back at the working point 2 ms later: vcm 0.900 V, vbg 0.357 V, lp 0.902 V.
 
-The start-up itself is now judged at every corner: the recovery bench (100 us supply ramp, discharged capacitors, settle held and released) prints the supply power and vcm's distance from half the supply 10 ms after the release, as the project rows startup_power and startup_vcm.
+The start-up itself is now judged at every corner: the recovery bench (100 us supply ramp started with uic from the fixture's node guesses, settle held and released) prints the supply power and vcm's distance from half the supply 10 ms after the release, as the project rows startup_power and startup_vcm.
 
 ## 3. Fix
 

@@ -22,7 +22,7 @@ The DC solve is ill-conditioned at that point. From nodesets of every node, the 
 
 benches/powerup.py is a command bench that runs a biquad bench deck from the power-up state, in three or more ngspice runs:
 
-1. A power-up deck at each pair of codes that the bench deck solves at (tune and qstep have two): the fixture of the recovery bench (100 us supply ramp from discharged capacitors with uic, settle held to 1.1 ms and released) without an input, run to 6.1 ms. Every node is written with wrnodev, and the filter nodes must have moved less than 1 mV against vcm over the last 1 ms.
+1. A power-up deck at each pair of codes that the bench deck solves at (tune and qstep have two): the fixture of the recovery bench (100 us supply ramp with uic, started from the fixture's node guesses, settle held to 1.1 ms and released) without an input, run to 6.1 ms. Every node is written with wrnodev, and the filter nodes must have moved less than 1 mV against vcm over the last 1 ms.
 2. For a deck with an AC, noise or DC analysis, a relaxation deck at each pair of codes that starts from every node of step 1 as .ic and runs 3000 s with steps up to 100 s. The filter nodes and the six wells must have moved less than 10 mV against vcm over the last 1000 s. Its last point is written with wrnodev.
 3. The committed bench deck, its relative includes made absolute, with the models and cells of the run and the points of step 2 as .nodeset lines (or, for a deck of transients alone, those of step 1 as .ic lines). Where the codes of a deck differ, each value is chosen by fcode and qcode, so alterparam and reset move the start with the codes.
 
